@@ -10,10 +10,4 @@ xd d1 d2 vg vag diff vss squarer
 * SUBTRACTOR
 xcci vdd vss sum diff out cci
 
-* WIRE LOADS
-xwg vg vss cparasitic c=60f
-xwa vag vss cparasitic c=60f
-xws sum vss cparasitic c=30f
-xwd diff vss cparasitic c=30f
-
 .ends mult_core

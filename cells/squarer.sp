@@ -10,9 +10,12 @@ xm2a out in2 s2 vss sg13_hv_nmos w=8u l=8u
 xm2b s2 in2 vss vss sg13_hv_nmos w=8u l=8u
 
 * INPUT RESISTORS
-* linear part of R, about 12 kOhm, 60 % of R at tt
-xrp1 in1 t1 vss rppd w=1u l=46u
-xrp2 in2 t2 vss rppd w=1u l=46u
+* linear part of R, about 12 kOhm, 60 % of R at tt; each is two 23 um strips in series,
+* one in each row of the drawn array
+xrp1a in1 r1 vss rppd w=1u l=23u
+xrp1b r1 t1 vss rppd w=1u l=23u
+xrp2a in2 r2 vss rppd w=1u l=23u
+xrp2b r2 t2 vss rppd w=1u l=23u
 
 * TRIODE PART
 * about 8 kOhm at 0.6 V overdrive (K3 about 210 uA/V2); a low W/L keeps the overdrive high,
