@@ -1,16 +1,18 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches crossings
+.PHONY: demo check test signoff pending gmid loop-benches crossings layout rules layout-plot
 
 # main job: the power bench at the typical corner
 demo:
 	signoff sim signoff/pilwatt.toml power --corner tt
 
-# tests of the project's own code, then every sign-off configuration, then the open items
+# tests of the project's own code, the drawn core and its own rule checks, then every
+# sign-off configuration, then the open items
 check:
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
+	$(MAKE) --no-print-directory rules || status=1; \
 	for config in $(CONFIGS); do signoff run $$config || status=1; done; \
 	$(MAKE) --no-print-directory pending; \
 	exit $$status
@@ -18,7 +20,7 @@ check:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -34,3 +36,14 @@ loop-benches:
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings:
 	$(PYTHON) tools/crossings.py
+
+# multiplier core GDS and its device library, from layout/mult_core.py
+layout:
+	$(PYTHON) layout/mult_core.py
+
+# LU.b and wide-metal spacing measured on the core by the project's own script
+rules: layout
+	$(PYTHON) layout/rules.py build/gds/mult_core.gds
+
+layout-plot: layout
+	$(PYTHON) layout/plot.py
