@@ -93,6 +93,39 @@ The planted fault (tests/faults/iref_startup_gate.patch, the reference start-up 
 vss) turns the start-up state rows into failures, as the sign-off's fault check requires. The
 crossing runs of the transfer and BOTA loop benches are in doc/crossings.md.
 
+## Drawn core
+
+The multiplier core (four squarers and the current conveyor) is drawn by layout/mult_core.py
+with gdstk. The script has KLayout draw the kit's PCells (nmosHV, pmosHV, rppd) into a device
+library, places them in common-centroid arrays and wires them on Metal1 to Metal3. Every width,
+length, finger count, unit count and strip count sits in one block at the top of the script,
+and the arrays follow from it:
+
+- The squarer pairs form one array in two rows, A C B D over D B C A, with the series halves of
+  M1 and M2 split over the rows and the two sides of each squarer next to each other.
+- The triode devices and the R_p strips follow the same order in a second array.
+- The conveyor's diodes and half-scale copies, with their degeneration strips below them, form
+  one common-centroid group, and the output sink pair and its strips another.
+- Every row ends in a dummy, a substrate-tie ring runs around the core, and tie strips run
+  between all rows of devices.
+
+Results of `signoff run signoff/mult_core.toml` and `make rules` on the built layout:
+
+| check | result |
+|---|---|
+| DRC, the kit's KLayout deck | 0 errors |
+| LVS, Magic and Netgen | match, 61 devices on each side after merging |
+| area | 21089 um2 (103.6 by 203.4 um) |
+| wiring capacitance of the extraction | 981 fF over all nets; on sum 68 fF, diff 62 fF, vg 76 fF (coupling counted on both nets) |
+| planted fault (well tie without its Via1) | caught by LVS |
+| LU.b, own script | worst 8.01 um, at most 20 um |
+| wide-metal space, own script | worst 0.38 um beside the 1 um Metal3 supply line, at least 0.24 um |
+| core bandwidth, extracted | not run, the core_ac bench is not written yet |
+
+The layout is plotted in doc/mult_core_layout.png (`make layout-plot`). The channel
+configuration, signoff/pilwatt.toml, does not give the core its layout yet, so the channel
+benches still simulate the core's schematic, which has lost its estimated wire loads.
+
 ## Using it
 
 Two commands on a fresh machine with the tools below:
@@ -100,7 +133,9 @@ Two commands on a fresh machine with the tools below:
     make demo     # the power bench at the typical corner: averaged output against the ideal
     make check    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
-`bash .ci/run` installs what the checks use and runs `make check`. Other targets:
+`bash .ci/run` installs what the checks use and runs `make check`, which also builds the core's
+GDS and runs the own rule script on it. Other targets: `make layout` builds
+build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
 benches, and `make crossings` runs the benches at crossings of the corner ranges and records
 them in doc/crossings.md.
@@ -108,7 +143,8 @@ them in doc/crossings.md.
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
-- Python 3 with NumPy and pytest.
+- Python 3 with NumPy, pytest and gdstk, and KLayout with its Python module.
+- Magic and Netgen, which the sign-off runs for LVS and extraction.
 - `signoff`, the project's sign-off. It runs every bench at the typical, slow and fast corners
   and with fixed-seed mismatch where a row asks for it, and holds each figure to the
   specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN
@@ -122,6 +158,7 @@ them in doc/crossings.md.
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks, the post script and the measurement module |
 | tools/ | gm/ID sweep and its tables, loop-bench and crossing scripts |
+| layout/ | core layout script, its device library script, own rule script, plot |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, crossing runs, design notes |
 | tests/ | tests of the measurement code, planted faults |
