@@ -11,8 +11,7 @@ layout = pya.Layout()
 layout.technology_name = "sg13g2"
 layout.dbu = 0.001
 
-# PCells are drawn one after another, never in parallel, because the kit's PCell
-# library writes its preprocessed sources to one shared temporary folder.
+# one PCell at a time, each turned into a plain cell under the caller's name
 static = []
 for variant in variants:
     proxy = layout.create_cell(variant["pcell"], "SG13_dev", variant["params"])

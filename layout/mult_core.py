@@ -108,9 +108,15 @@ def device_library():
     gds_path = BUILD / "mult_core_devices.gds"
     spec_path.write_text(json.dumps(spec, indent=1) + "\n")
     gds_path.unlink(missing_ok=True)
+
+    # The kit's PCell library writes its preprocessed sources under fixed names in the
+    # temporary folder, so two builds on one machine would overwrite each other's.
+    scratch = BUILD / "pcell_tmp"
+    scratch.mkdir(exist_ok=True)
     run = subprocess.run(["klayout", "-zz", "-r", str(ROOT / "layout" / "devices.py"),
                           "-rd", f"spec={spec_path}", "-rd", f"out={gds_path}"],
-                         env=dict(os.environ, KLAYOUT_PATH=str(KIT)), capture_output=True, text=True)
+                         env=dict(os.environ, KLAYOUT_PATH=str(KIT), TMPDIR=str(scratch)),
+                         capture_output=True, text=True)
     if run.returncode != 0 or not gds_path.exists():
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit("the device library could not be built")
