@@ -124,7 +124,7 @@ def test_short_run_is_not_counted(tmp_path):
     assert figures["M1.wide"] == ("none", "pass")
 
 
-@pytest.mark.parametrize("layer, name", [("Metal1.drawing", "M1.10um"), ("Metal3.drawing", "M3.10um")])
+@pytest.mark.parametrize("layer, name", [(f"Metal{n}.drawing", f"M{n}.10um") for n in range(1, 6)])
 def test_ten_micron_rule(tmp_path, layer, name):
     code, figures, _ = run(gds(tmp_path / "bad.gds", pair(layer, 12, 15, 0.55)))
     assert code == 1
