@@ -46,7 +46,7 @@ CONTACT_PITCH = 0.36
 # kit layer names; the numbers are read from the kit's layer map
 LAYER = dict.fromkeys([
     "Activ", "GatPoly", "Cont", "nBuLay", "NWell", "pSD", "ThickGateOx", "Substrate", "PolyRes",
-    "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Metal1.pin", "Metal2.pin", "Metal3.pin"])
+    "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Metal1.pin", "Metal3.pin"])
 PORTS = ["vdd", "vss", "a1", "a2", "b1", "b2", "c1", "c2", "d1", "d2", "vg", "vag", "out"]
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -337,7 +337,9 @@ class Core:
             for net, x in channel.pins:
                 nets.setdefault(net, {}).setdefault(key, []).append(x)
         pmos = [(b, g) for b, band in enumerate(self.bands) for g in band if g["kind"] == "pmos"]
-        self.well_tie = {b: g for b, g in pmos}
+        if len(pmos) != 1:
+            raise SystemExit("the supply jumper serves exactly one PMOS group")
+        self.well_tie = pmos[0]
         self.jumpers = {}
         taken = []
 
@@ -349,7 +351,7 @@ class Core:
             xs = sorted(x for k in nets[net] for x in nets[net][k])
             width, low_x, high_x = TRACK, 1.0, self.width - 1.0
             if net == "vdd":
-                b, g = pmos[0]
+                b, g = self.well_tie
                 indices.append(self.stack.index(("tie", b)))
                 width, low_x, high_x = SUPPLY_JUMPER, g["x"] + 1.0, g["x1"] - 1.0
                 target = (g["x"] + g["x1"]) / 2
@@ -503,15 +505,14 @@ class Core:
                     rails.setdefault(net, []).append(y)
 
         # the supply jumper lands on the well tie through a Via1, Metal2 and Via2 stack
-        for b, g in self.well_tie.items():
-            x, width = self.jumpers["vdd"]
-            low, high = self.spans[self.stack.index(("tie", b))]
-            y = (low + high) / 2
-            for dx in (-0.205, 0.205):
-                for layer in ("Via1", "Via2"):
-                    self.rect(layer, x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
-            self.rect("Metal2", x - 0.45, y - 0.3, x + 0.45, y + 0.3)
-            rails["vdd"].append(y)
+        x, width = self.jumpers["vdd"]
+        low, high = self.spans[self.stack.index(("tie", self.well_tie[0]))]
+        y = (low + high) / 2
+        for dx in (-0.205, 0.205):
+            for layer in ("Via1", "Via2"):
+                self.rect(layer, x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+        self.rect("Metal2", x - 0.45, y - 0.3, x + 0.45, y + 0.3)
+        rails["vdd"].append(y)
 
         self.rails = {}
         for net, ys in rails.items():
