@@ -91,22 +91,45 @@ def test_supply_prints_both_records(tmp_path):
     assert figures["idd_ua"] == pytest.approx([300.0, 320.0])
 
 
+def write_loop(path, record, pole, iref=10e-6, vg=2.4):
+    freq = np.logspace(0, 9, 361)
+    loop = 1e3 / ((1.0 + 1j * freq / 1e3) * (1.0 + 1j * freq / pole))
+    # unidirectional probe: the voltage run gives the loop gain, the current run is made large
+    vb = np.ones_like(freq, dtype=complex)
+    va = -loop
+    current = np.full_like(freq, -1e-12, dtype=complex)
+    write(path / f"{record}.dat", ["freq", "va_re", "va_im", "vb_re", "vb_im", "i_re", "i_im"],
+          np.column_stack([freq, va.real, va.imag, vb.real, vb.imag, current.real, current.imag]))
+    write(path / f"{record}_state.dat", ["vdd", "iref", "vg"], [[3.3, iref, vg]])
+
+
 @pytest.mark.parametrize("second_poles", [(1e6, 3e5), (3e5, 1e6)])
 def test_bota_loop_reports_the_worse_record(tmp_path, second_poles):
-    freq = np.logspace(0, 9, 361)
     for record, pole in zip(("bota_pos", "bota_neg"), second_poles):
-        loop = 1e3 / ((1.0 + 1j * freq / 1e3) * (1.0 + 1j * freq / pole))
-        # unidirectional probe: the voltage run gives the loop gain, the current run is made large
-        vb = np.ones_like(freq, dtype=complex)
-        va = -loop
-        current = np.full_like(freq, -1e-12, dtype=complex)
-        write(tmp_path / f"{record}.dat", ["freq", "va_re", "va_im", "vb_re", "vb_im", "i_re", "i_im"],
-              np.column_stack([freq, va.real, va.imag, vb.real, vb.imag, current.real, current.imag]))
+        write_loop(tmp_path, record, pole)
     code, figures, _ = run_post("bota_loop", tmp_path)
     assert code == 0
     # two poles at 1 kHz and 300 kHz with 60 dB: crossing near 510 kHz, margin near 30.7 deg
     assert figures["pm_deg"][0] == pytest.approx(30.7, abs=0.5)
     assert max(figures["pm_bota_pos_deg"][0], figures["pm_bota_neg_deg"][0]) > 45.0
+    assert figures["iref_bota_pos_ua"][0] == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("iref, vg", [(0.0, 2.4), (10e-6, 0.3), (10e-6, 3.5)])
+def test_loop_away_from_its_operating_point_gives_no_figure(tmp_path, iref, vg):
+    write_loop(tmp_path, "servo", 1e6, iref=iref, vg=vg)
+    code, figures, error = run_post("servo_loop", tmp_path)
+    assert code == 1
+    assert "pm_deg" not in figures
+    assert "no figure" in error
+
+
+def test_loop_without_its_state_record_gives_no_figure(tmp_path):
+    write_loop(tmp_path, "iref", 1e6)
+    (tmp_path / "iref_state.dat").unlink()
+    code, figures, _ = run_post("iref_loop", tmp_path)
+    assert code == 1
+    assert "pm_deg" not in figures
 
 
 def test_unknown_bench_is_refused(tmp_path):

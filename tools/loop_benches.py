@@ -39,16 +39,22 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient in 0.5 us steps settles it
-optran 1 1 1 0.5u 3m 0
+* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient in 0.5 us steps
+* settles it. The sources ramp over its first 1 ms, because without the ramp the pseudo-transient itself
+* stalled on a too small timestep at slow with a 1.4 V input common mode.
+optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
-save v({driving}) v({driven}) vprobe#branch
+save v({driving}) v({driven}) vprobe#branch v(xdut.xref.vr) v({gate})
 {runs}.endc
 .end
 """
 
-RUN = """{setup}alter vprobe acmag = 1
+RUN = """{setup}op
+let iref = v(xdut.xref.vr) / 120k
+let vg = v({vg})
+wrdata {record}_state.dat iref vg
+alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 20 1 1g
 let va_re = real(v({driving}))
@@ -63,30 +69,30 @@ let i_im = imag(i(vprobe))
 wrdata {record}.dat ac{first}.va_re ac{first}.va_im ac{first}.vb_re ac{first}.vb_im i_re i_im
 """
 
-# name, title, comment, open ports of pilwatt_open, driving node, driven node, records, vx, vy
+# name, title, comment, open ports of pilwatt_open, driving node, driven node, triode gate node, records, vx, vy
 LOOPS = [
     ("servo_loop", "pilwatt servo_loop: replica servo opened between its OTA and the triode gate line",
      "* Tian probe: the OTA output drives servo_out, the six squarers' triode gates hang on vg\n",
-     "servo_out vg iref_tie iref_tie bota_tie bota_tie vout vt vt", "servo_out", "vg", [("servo", "")], 0, 0),
+     "servo_out vg iref_tie iref_tie bota_tie bota_tie vout vt vt", "servo_out", "vg", "vg", [("servo", "")], 0, 0),
     ("iref_loop", "pilwatt iref_loop: reference loop opened between its OTA and the pass-device gate",
      "* Tian probe: the OTA output drives iref_drive, the pass device's gate is iref_gate\n",
-     "servo_tie servo_tie iref_drive iref_gate bota_tie bota_tie vout vt vt", "iref_drive", "iref_gate", [("iref", "")], 0, 0),
+     "servo_tie servo_tie iref_drive iref_gate bota_tie bota_tie vout vt vt", "iref_drive", "iref_gate", "servo_tie", [("iref", "")], 0, 0),
     ("bota_loop", "pilwatt bota_loop: positive local loop of BOTA X opened at its gate line, at both input extremes",
      "* Tian probe: the loop amplifier drives bota_drive, the output device and its copies hang on bota_gate\n",
-     "servo_tie servo_tie iref_tie iref_tie bota_drive bota_gate vout vt vt", "bota_drive", "bota_gate",
+     "servo_tie servo_tie iref_tie iref_tie bota_drive bota_gate vout vt vt", "bota_drive", "bota_gate", "servo_tie",
      [("bota_pos", ""), ("bota_neg", "alter vx dc = -0.5\n")], 0.5, 0.5),
     ("outbuf_loop", "pilwatt outbuf_loop: output buffer opened between its output and its feedback pair",
      "* Tian probe: the amplifier output carries the load, the feedback pair hangs on sense\n",
-     "servo_tie servo_tie iref_tie iref_tie bota_tie bota_tie sense vt vt", "vout", "sense",
+     "servo_tie servo_tie iref_tie iref_tie bota_tie bota_tie sense vt vt", "vout", "sense", "servo_tie",
      [("outbuf_low", ""), ("outbuf_high", "alter vx dc = 0.5\n")], -0.5, 0.5),
 ]
 
 
 def main():
-    for name, title, comment, ports, driving, driven, records, vx, vy in LOOPS:
-        runs = "".join(RUN.format(setup=setup, driving=driving, driven=driven, record=record, first=2 * index + 1)
+    for name, title, comment, ports, driving, driven, gate, records, vx, vy in LOOPS:
+        runs = "".join(RUN.format(setup=setup, driving=driving, driven=driven, vg=gate, record=record, first=2 * index + 1)
                        for index, (record, setup) in enumerate(records))
-        text = HEAD.format(title=title, comment=comment, ports=ports, driving=driving, driven=driven,
+        text = HEAD.format(title=title, comment=comment, ports=ports, driving=driving, driven=driven, gate=gate,
                            runs=runs, vx=vx, vy=vy)
         (BENCHES / f"{name}.sp").write_text(text)
         print(f"loop_benches: wrote benches/{name}.sp")
