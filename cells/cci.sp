@@ -1,52 +1,45 @@
-.subckt cci vdd vss in1 in2 out
+.subckt cci vdd vss in1 in2 out vag ibias
 
-* INPUT DIODES
-* two units on each input, one for each squarer, each unit 8/2 um at about 10 uA
-* (gmid pmos_tt gm/ID 6, L 2 um) over 30 kOhm of rppd; the degeneration carries the matching;
-* each resistor is four 28.75 um strips in series, two in each row of the drawn array
-xr1a_1 vdd s1a_1 vss rppd w=1u l=28.75u
-xr1a_2 s1a_1 s1a_2 vss rppd w=1u l=28.75u
-xr1a_3 s1a_2 s1a_3 vss rppd w=1u l=28.75u
-xr1a_4 s1a_3 s1a vss rppd w=1u l=28.75u
-xm1a in1 in1 s1a vdd sg13_hv_pmos w=8u l=2u
-xr1b_1 vdd s1b_1 vss rppd w=1u l=28.75u
-xr1b_2 s1b_1 s1b_2 vss rppd w=1u l=28.75u
-xr1b_3 s1b_2 s1b_3 vss rppd w=1u l=28.75u
-xr1b_4 s1b_3 s1b vss rppd w=1u l=28.75u
-xm1b in1 in1 s1b vdd sg13_hv_pmos w=8u l=2u
-xr2a_1 vdd s2a_1 vss rppd w=1u l=28.75u
-xr2a_2 s2a_1 s2a_2 vss rppd w=1u l=28.75u
-xr2a_3 s2a_2 s2a_3 vss rppd w=1u l=28.75u
-xr2a_4 s2a_3 s2a vss rppd w=1u l=28.75u
-xm2a in2 in2 s2a vdd sg13_hv_pmos w=8u l=2u
-xr2b_1 vdd s2b_1 vss rppd w=1u l=28.75u
-xr2b_2 s2b_1 s2b_2 vss rppd w=1u l=28.75u
-xr2b_3 s2b_2 s2b_3 vss rppd w=1u l=28.75u
-xr2b_4 s2b_3 s2b vss rppd w=1u l=28.75u
-xm2b in2 in2 s2b vdd sg13_hv_pmos w=8u l=2u
+* STANDING-CURRENT SOURCES
+xkn1a kd vag kn1 vss sg13_hv_nmos w=8u l=8u
+xkn1b kn1 vag vss vss sg13_hv_nmos w=8u l=8u
+xrkd vdd skd vss rppd w=1u l=531u
+xmkd kd kd skd vdd sg13_hv_pmos w=20u l=8u
+xrk1 vdd sk1 vss rppd w=4u l=708u
+xmk1 in1 kd sk1 vdd sg13_hv_pmos w=60u l=8u
+xrk2 vdd sk2 vss rppd w=4u l=708u
+xmk2 in2 kd sk2 vdd sg13_hv_pmos w=60u l=8u
 
-* HALF-SCALE COPIES
-* one unit against two, so the output carries half the difference and R_T can be 140 kOhm
-xr3_1 vdd s3_1 vss rppd w=1u l=28.75u
-xr3_2 s3_1 s3_2 vss rppd w=1u l=28.75u
-xr3_3 s3_2 s3_3 vss rppd w=1u l=28.75u
-xr3_4 s3_3 s3 vss rppd w=1u l=28.75u
-xm3 out in1 s3 vdd sg13_hv_pmos w=8u l=2u
-xr4_1 vdd s4_1 vss rppd w=1u l=28.75u
-xr4_2 s4_1 s4_2 vss rppd w=1u l=28.75u
-xr4_3 s4_2 s4_3 vss rppd w=1u l=28.75u
-xr4_4 s4_3 s4 vss rppd w=1u l=28.75u
-xm4 nd in2 s4 vdd sg13_hv_pmos w=8u l=2u
+* COMMON-GATE INPUTS
+xrkb vdd skb vss rppd w=1u l=1062u
+xmkb vcas kd skb vdd sg13_hv_pmos w=10u l=8u
+xcgb vcas vcas rb vss sg13_hv_nmos w=10u l=1u
+xrb rb vss vss rppd w=0.5u l=885u
+xcg1 dn1 vcas in1 vss sg13_hv_nmos w=20u l=1u
+xcg2 dn2 vcas in2 vss sg13_hv_nmos w=20u l=1u
 
-* OUTPUT SINK
-* 24/6 um over 10 kOhm at 8 to 12 uA (gmid nmos_tt gm/ID about 9 between L 4 and 8 um) needs about 0.35 V, so the
-* sink stays saturated with vt down to 0.55 V at the hot corner; 144 um2 keeps its matching;
-* each resistor is two 19.325 um strips in series, one in each row of the drawn array
-xm5 nd nd s5 vss sg13_hv_nmos w=24u l=6u
-xr5_1 s5 s5_1 vss rppd w=1u l=19.325u
-xr5_2 s5_1 vss vss rppd w=1u l=19.325u
-xm6 out nd s6 vss sg13_hv_nmos w=24u l=6u
-xr6_1 s6 s6_1 vss rppd w=1u l=19.325u
-xr6_2 s6_1 vss vss rppd w=1u l=19.325u
+* C AND D BRANCH
+xr2 vdd s2 vss rppd w=2u l=462u
+xm2 dn2 dn2 s2 vdd sg13_hv_pmos w=6u l=3u
+xr2c vdd s2c vss rppd w=2u l=462u
+xm2c dn1 dn2 s2c vdd sg13_hv_pmos w=6u l=3u
+
+* ZERO-LEVEL SINK
+xzd ibias ibias zd vss sg13_hv_nmos w=16u l=8u
+xrzd zd vss vss rppd w=2u l=1230u
+xz1 dn1 ibias zs1 vss sg13_hv_nmos w=16u l=8u
+xrz1 zs1 vss vss rppd w=2u l=1230u
+xz2 dn1 ibias zs2 vss sg13_hv_nmos w=16u l=8u
+xrz2 zs2 vss vss rppd w=2u l=1230u
+xz3 dn1 ibias zs3 vss sg13_hv_nmos w=16u l=8u
+xrz3 zs3 vss vss rppd w=2u l=1230u
+
+* A AND B BRANCH
+xr1a vdd s1a vss rppd w=2u l=308u
+xm1a dn1 dn1 s1a vdd sg13_hv_pmos w=12u l=3u
+xr1b vdd s1b vss rppd w=2u l=308u
+xm1b dn1 dn1 s1b vdd sg13_hv_pmos w=12u l=3u
+xr3 vdd s3 vss rppd w=2u l=308u
+xm3 out dn1 s3 vdd sg13_hv_pmos w=12u l=3u
 
 .ends cci

@@ -1,18 +1,18 @@
-.subckt iref vdd vss vref drive gate ib_bota_x ib_bota_y ib_replica ib_servo ib_filter ib_buffer
+.subckt iref vdd vss vref drive gate ib_bota_x ib_bota_y ib_replica ib_servo ib_filter ib_buffer ib_core
 
 * REFERENCE RESISTOR
-xrr1 vr rr1 vss rppd w=1u l=38.65u
-xrr2 rr1 rr2 vss rppd w=1u l=38.65u
-xrr3 rr2 rr3 vss rppd w=1u l=38.65u
-xrr4 rr3 rr4 vss rppd w=1u l=38.65u
-xrr5 rr4 rr5 vss rppd w=1u l=38.65u
-xrr6 rr5 rr6 vss rppd w=1u l=38.65u
-xrr7 rr6 rr7 vss rppd w=1u l=38.65u
-xrr8 rr7 rr8 vss rppd w=1u l=38.65u
-xrr9 rr8 rr9 vss rppd w=1u l=38.65u
-xrr10 rr9 rr10 vss rppd w=1u l=38.65u
-xrr11 rr10 rr11 vss rppd w=1u l=38.65u
-xrr12 rr11 vss vss rppd w=1u l=38.65u
+xrr1 vr rr1 vss rppd w=2u l=77.3u
+xrr2 rr1 rr2 vss rppd w=2u l=77.3u
+xrr3 rr2 rr3 vss rppd w=2u l=77.3u
+xrr4 rr3 rr4 vss rppd w=2u l=77.3u
+xrr5 rr4 rr5 vss rppd w=2u l=77.3u
+xrr6 rr5 rr6 vss rppd w=2u l=77.3u
+xrr7 rr6 rr7 vss rppd w=2u l=77.3u
+xrr8 rr7 rr8 vss rppd w=2u l=77.3u
+xrr9 rr8 rr9 vss rppd w=2u l=77.3u
+xrr10 rr9 rr10 vss rppd w=2u l=77.3u
+xrr11 rr10 rr11 vss rppd w=2u l=77.3u
+xrr12 rr11 vss vss rppd w=2u l=77.3u
 
 * PASS DEVICE
 xmpass pg gate vr vss sg13_hv_nmos w=20u l=1u ng=2 ; gm/ID 15, L 1 um (gmid nmos_tt)
@@ -26,10 +26,10 @@ xmstart pg vref vr vss sg13_hv_nmos w=2u l=1u
 * PMOS DIODE
 * Mirror PMOS bulks go to their own sources, each unit in its own well. Without the body effect
 * the diode node sits 0.15 V higher, which keeps the pass device saturated at slow.
-xrd1 vdd sd1 vss rppd w=1u l=309u
-xmd1 pg pg sd1 sd1 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
-xrd2 vdd sd2 vss rppd w=1u l=309u
-xmd2 pg pg sd2 sd2 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xrd1 vdd sd1 vss rppd w=2u l=618u
+xmd1 pg pg sd1 sd1 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xrd2 vdd sd2 vss rppd w=2u l=618u
+xmd2 pg pg sd2 sd2 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xcw pg vss cparasitic c=30f
 
 * OUTPUT UNITS
@@ -43,8 +43,10 @@ xro4 vdd so4 vss rppd w=1u l=309u
 xmo4 ib_servo pg so4 so4 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xro5 vdd so5 vss rppd w=1u l=309u
 xmo5 ib_filter pg so5 so5 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
-xro6 vdd so6 vss rppd w=1u l=309u
-xmo6 ib_buffer pg so6 so6 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xro6 vdd so6 vss rppd w=2u l=618u
+xmo6 ib_buffer pg so6 so6 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xro7 vdd so7 vss rppd w=2u l=618u
+xmo7 ib_core pg so7 so7 sg13_hv_pmos w=40u l=8u ng=4
 
 * OTA BIAS
 xrb vdd sb vss rppd w=1u l=618u

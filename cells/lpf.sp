@@ -74,29 +74,21 @@ xrp0j p0r9 p0r10 vss rppd w=1u l=38.65u
 xrp0k p0r10 p0r11 vss rppd w=1u l=38.65u
 xrp0l p0r11 p0r vss rppd w=1u l=38.65u
 
-* MID-SCALE CURRENT INTO VT
-xrpma vdd pmr1 vss rppd w=1u l=38.65u ; four units
-xrpmb pmr1 pmr2 vss rppd w=1u l=38.65u
-xrpmc pmr2 pmr3 vss rppd w=1u l=38.65u
-xrpmd pmr3 pmr vss rppd w=1u l=38.65u
-xmpm pmc gp pmr vdd sg13_hv_pmos w=120u l=8u ng=12 ; 7.5 uA, three times xmp0
-xmpcm vt gpc pmc vdd sg13_hv_pmos w=60u l=2u ng=6
-
 * TRANSRESISTANCE AND PRE-POLE
-xrta vt vtr1 vss rppd w=1u l=38.65u ; fourteen units, 140 kOhm
-xrtb vtr1 vtr2 vss rppd w=1u l=38.65u
-xrtc vtr2 vtr3 vss rppd w=1u l=38.65u
-xrtd vtr3 vtr4 vss rppd w=1u l=38.65u
-xrte vtr4 vtr5 vss rppd w=1u l=38.65u
-xrtf vtr5 vtr6 vss rppd w=1u l=38.65u
-xrtg vtr6 vtr7 vss rppd w=1u l=38.65u
-xrth vtr7 vtr8 vss rppd w=1u l=38.65u
-xrti vtr8 vtr9 vss rppd w=1u l=38.65u
-xrtj vtr9 vtr10 vss rppd w=1u l=38.65u
-xrtk vtr10 vtr11 vss rppd w=1u l=38.65u
-xrtl vtr11 vtr12 vss rppd w=1u l=38.65u
-xrtm vtr12 vtr13 vss rppd w=1u l=38.65u
-xrtn vtr13 vss vss rppd w=1u l=38.65u
+xrta vt vtr1 vss rppd w=2u l=77.3u ; fourteen units, 140 kOhm
+xrtb vtr1 vtr2 vss rppd w=2u l=77.3u
+xrtc vtr2 vtr3 vss rppd w=2u l=77.3u
+xrtd vtr3 vtr4 vss rppd w=2u l=77.3u
+xrte vtr4 vtr5 vss rppd w=2u l=77.3u
+xrtf vtr5 vtr6 vss rppd w=2u l=77.3u
+xrtg vtr6 vtr7 vss rppd w=2u l=77.3u
+xrth vtr7 vtr8 vss rppd w=2u l=77.3u
+xrti vtr8 vtr9 vss rppd w=2u l=77.3u
+xrtj vtr9 vtr10 vss rppd w=2u l=77.3u
+xrtk vtr10 vtr11 vss rppd w=2u l=77.3u
+xrtl vtr11 vtr12 vss rppd w=2u l=77.3u
+xrtm vtr12 vtr13 vss rppd w=2u l=77.3u
+xrtn vtr13 vss vss rppd w=2u l=77.3u
 xct vt vss cap_cmim w=61.6u l=61.6u ; 5.7 pF, pre-pole 200 kHz
 
 * RIPPLE PRE-FILTER

@@ -9,7 +9,7 @@ x1 vdd vss vxp vxn vyp vyn vref vout vg vg iref_gate iref_gate bota_gate bota_ga
 
 * REFERENCE
 * the servo's share of I_ref goes straight into the vag diode
-xref vdd vss vref iref_drive iref_gate ib_bota_x ib_bota_y ib_replica vag ib_filter ib_buffer iref
+xref vdd vss vref iref_drive iref_gate ib_bota_x ib_bota_y ib_replica vag ib_filter ib_buffer ib_core iref
 
 * TRANSCONDUCTORS
 * outputs in port order op1..op4 on1..on4; cell A takes +-(Ix + Iy), B the opposite,
@@ -18,7 +18,7 @@ xbx vdd vss vxp vxn ib_bota_x a1 b2 c1 d2 a2 b1 c2 d1 bota_drive bota_gate bxn b
 xby vdd vss vyp vyn ib_bota_y a1 b2 c2 d1 a2 b1 c1 d2 byp byp byn byn bota
 
 * MULTIPLIER AND SERVO
-xcore vdd vss a1 a2 b1 b2 c1 c2 d1 d2 vg vag product mult_core
+xcore vdd vss a1 a2 b1 b2 c1 c2 d1 d2 vg vag ib_core product mult_core
 xrep vdd vss vg vag ib_replica ps1 ps0 replica
 xsrv vdd vss vag servo_out ps1 ps0 servo
 
@@ -47,5 +47,6 @@ xwby ib_bota_y vss cparasitic c=40f
 xwrp ib_replica vss cparasitic c=40f
 xwfl ib_filter vss cparasitic c=40f
 xwbf ib_buffer vss cparasitic c=40f
+xwcr ib_core vss cparasitic c=40f
 
 .ends pilwatt_open
