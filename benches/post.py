@@ -59,14 +59,23 @@ def offset(folder):
     emit("offset_pct", measure.offset_pct(measure.window_mean(table["time"], table["vout"], start, stop)))
 
 
-def mult_ac(folder):
+def mult_ac(folder, bench="mult_ac"):
     corners = []
     for source in ("x", "y"):
-        table = measure.read_table(folder / f"mult_ac_{source}.dat", ["freq", "real", "imag"])
+        table = measure.read_table(folder / f"{bench}_{source}.dat", ["freq", "real", "imag"])
         corner = measure.f3db(table["freq"], np.hypot(table["real"], table["imag"])) / 1e6
         emit(f"f3db_{source}_mhz", corner)
         corners.append(corner)
     emit("f3db_mhz", min(corners))
+
+
+def core_ac(folder):
+    state = measure.read_table(folder / "core_ac_state.dat", ["scale", "iref", "vg"])
+    iref_ua, vg = 1e6 * state["iref"][0], state["vg"][0]
+    emit("iref_ua", iref_ua)
+    emit("vg_v", vg)
+    check_state(iref_ua, vg)
+    mult_ac(folder, "core_ac")
 
 
 def lpf_ac(folder):
@@ -160,6 +169,7 @@ BENCHES = {
     "transfer": transfer,
     "offset": offset,
     "mult_ac": mult_ac,
+    "core_ac": core_ac,
     "lpf_ac": lpf_ac,
     "servo_loop": lambda folder: loop(folder, ["servo"]),
     "iref_loop": lambda folder: loop(folder, ["iref"]),

@@ -19,10 +19,10 @@ xcg1 dn1 vcas in1 vss sg13_hv_nmos w=20u l=1u
 xcg2 dn2 vcas in2 vss sg13_hv_nmos w=20u l=1u
 
 * C AND D BRANCH
-xr2 vdd s2 vss rppd w=2u l=462u
-xm2 dn2 dn2 s2 vdd sg13_hv_pmos w=6u l=3u
-xr2c vdd s2c vss rppd w=2u l=462u
-xm2c dn1 dn2 s2c vdd sg13_hv_pmos w=6u l=3u
+xr2 vdd s2 vss rppd w=2u l=231u
+xm2 dn2 dn2 s2 vdd sg13_hv_pmos w=12u l=3u
+xr2c vdd s2c vss rppd w=2u l=231u
+xm2c dn1 dn2 s2c vdd sg13_hv_pmos w=12u l=3u
 
 * ZERO-LEVEL SINK
 xzd ibias ibias zd vss sg13_hv_nmos w=16u l=8u

@@ -1,0 +1,67 @@
+# Mismatch contributors
+
+## Method
+tools/contributors.py puts a zero current source across the channel of every MOS device and across every rppd body of the whole channel, finds the operating point once, and then drives each source alone in a 1 mHz AC run from that operating point. The output change per ampere, times the device's one-sigma current error, is that device's share:
+
+- MOS: gm times the threshold sigma, and the drain current times the current-factor sigma (with the 3 nm width and length draws of the kit), both from the kit's mismatch library;
+- rppd: the body current times the relative sigma of its geometry, measured by the tool on 1000 fixed-seed copies of each geometry.
+
+Shares add in quadrature within a section of a cell (the capital comment above the devices) and within a block. The offset case is the channel at zero input; the gain case takes the least-squares slope over the four grid corners (plus and minus 0.5 V on both inputs), so an error that moves every corner alike drops out.
+
+The run was checked three ways on the first cut at tt (schematic):
+
+| check | contributor run | simulation |
+|---|---|---|
+| offset sigma | 2.06 % FS | 2.45 % FS from 30 fixed-seed samples (offset bench); the sample sigma of 30 draws is about 13 % uncertain |
+| gain sigma | 6.06 % | 6 % from 30 samples (transfer bench, 0.19 1/V) |
+| +1 % width on one CCI half-scale copy | 1.06 % FS (current-factor share divided by its sigma) | 1.05 % FS (width step, offset bench) |
+
+## First cut, offset (tt, schematic, one sigma, % FS)
+`python3 tools/contributors.py offset` at commit 33f293c, whose cells are those of the first cut.
+
+| group | share |
+|---|---|
+| CCI output sink (NMOS pair into vt) | 1.21 |
+| CCI half-scale copies | 0.99 |
+| CCI input diodes | 0.70 |
+| squaring pair, each of the four squarers | 0.33 |
+| reference output units (mostly the filter's 5 uA) | 0.33 |
+| filter PMOS reference branch | 0.32 |
+| filter mid-scale current into vt | 0.30 |
+| filter NMOS bias from ibias | 0.26 |
+| BOTA gate line, each of four | 0.25 |
+| filter transresistance | 0.20 |
+| reference OTA | 0.18 |
+| BOTA sinks, each of four | 0.17 |
+| reference PMOS diode | 0.16 |
+| reference resistor | 0.15 |
+| by block: CCI 1.71, filter 0.55, reference 0.43, each BOTA 0.43, each squarer 0.33, filter OTA 0.14, buffer 0.16 | |
+| total | 2.06 |
+
+Against the hand account of the plan (Budgets, offset): the CCI carries 1.71 % FS where the plan had about 1.7, but its largest part is the NMOS output sink (1.21), which the plan did not single out; the sink works into vt, whose low end leaves it only 85 mV of degeneration. The zero-level chain carries 0.55 in the filter and about 0.35 in the reference, against 0.6 in the plan. BOTA branch currents give 0.60 for both transconductors against about 1.0, and the squarer pairs 0.67 against 0.8.
+
+## First cut, gain (tt, schematic, one sigma, % of gain)
+`python3 tools/contributors.py gain` at commit 33f293c.
+
+| group | share |
+|---|---|
+| servo sense mirror (S1 and S0 copies and the NMOS turn-round) | 3.47 |
+| replica drain loads | 1.88 |
+| replica test current source (push) | 1.56 |
+| each BOTA gate line (end-node device xmp0 or xmn0 alone 1.22) | 1.45 |
+| replica R1 squaring pair | 1.38 |
+| replica bias | 1.24 |
+| replica R0 squaring pair | 1.21 |
+| each BOTA sink line (end-node sink alone 0.80) | 1.02 |
+| replica R1 triode part | 0.55 |
+| servo target current | 0.53 |
+| replica R1 input resistors | 0.47 |
+| servo OTA first stage | 0.41 |
+| by block: servo 3.55, replicas 2.74 (R1 1.56, R0 1.21 besides), each BOTA 2.51, reference 0.33 | |
+| total | 6.06 |
+
+Not foreseen by the plan: each BOTA carries 2.5 % of gain. The end-node device of each side sets the transconductance of the whole BOTA, and it runs class A from about 1 to 11 uA, so its threshold error gives an error current that changes with the signal. The plan's gain budget had no BOTA row. The sense mirror's share (3.5) and the replica's (R1, R0, push, bias and drain loads, about 3.5 together) match the plan's account of about 4 and 2 to 2.5.
+
+## Sizing from the tables
+- Offset: the CCI is rebuilt so that no NMOS mirror carries the product into vt and the squarer drains hang on common-gate inputs; the zero-level current comes from the core itself (note conveyor-common-gate).
+- Gain: the servo's sense path is reworked along the plan's Budgets section, and the BOTA end-node device and sink get the matching that their gain share asks for.
