@@ -35,7 +35,7 @@ loop-benches:
 
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings:
-	$(PYTHON) tools/crossings.py
+	$(PYTHON) tools/crossings.py -j 4
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:

@@ -1,77 +1,106 @@
 #!/usr/bin/env python3
-"""Run benches at crossings of the corner ranges and record every figure, failures too, in doc/crossings.md."""
+"""Run each block's shortest bench at the crossings of the corner ranges and record every figure, failures too."""
 
+import argparse
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
-CONFIG = "signoff/pilwatt.toml"
+CONFIG = "tools/crossings.toml"
+RECORD = ROOT / "doc" / "crossings.md"
 
-# bench, corner, --at settings, what the run covers
-RUNS = [
-    ("transfer", "slow", "temp=125", "slow process and resistors at 125 C and 3.0 V, vg printed (squarer linearity and triode headroom)"),
-    ("transfer", "slow", "vcm=1.0", "slow corner, input common mode 1.0 V"),
-    ("transfer", "slow", "vcm=1.4", "slow corner, input common mode 1.4 V"),
-    ("bota_loop", "slow", "vcm=1.0", "slow corner, input common mode 1.0 V"),
-    ("bota_loop", "slow", "vcm=1.4", "slow corner, input common mode 1.4 V"),
+# corner of tools/crossings.toml or signoff/pilwatt.toml, --at settings, what the crossing covers
+CROSSINGS = [
+    ("slow_hot", ["temp=125", "vdd=3.0"], "MOS ss, rppd and cap_cmim wcs, 125 C, 3.0 V"),
+    ("fast_hot_low", ["temp=125", "vdd=3.0"], "MOS ff, rppd and cap_cmim bcs, 125 C, 3.0 V"),
+    ("fast_cold_low", ["temp=-40", "vdd=3.0"], "MOS ff, rppd and cap_cmim bcs, -40 C, 3.0 V"),
+    ("ss_passives_bcs", ["temp=-40", "vdd=3.0"], "MOS ss against rppd and cap_cmim bcs, -40 C, 3.0 V"),
+    ("ff_passives_wcs", ["temp=125", "vdd=3.6"], "MOS ff against rppd and cap_cmim wcs, 125 C, 3.6 V"),
+    ("slow", ["temp=-40", "vdd=3.0", "vcm=1.0"], "slow corner, input common mode 1.0 V"),
+    ("slow", ["temp=-40", "vdd=3.0", "vcm=1.4"], "slow corner, input common mode 1.4 V"),
 ]
+BENCHES = ["transfer", "mult_ac", "lpf_ac", "servo_loop", "iref_loop", "bota_loop", "outbuf_loop", "supply", "startup"]
+# the input common mode reaches the transconductors alone
+COMMON_MODE_BENCHES = ["transfer", "mult_ac", "bota_loop"]
 
 
-def figures(bench, corner, at):
-    """Run one bench at one corner and return the figures its post script printed, or the failure."""
-    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--at", at, "--samples", "0"]
-    result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
-    folder = ROOT / "build" / "signoff" / f"pilwatt.sim.{bench}" / "spec" / bench
-    # the run with exactly these settings: other rows add their own grids and samples beside it
-    settings = [f"{name}_{value}" for name, value in (item.split("=") for item in at.split(","))]
-    runs = [path for path in folder.glob(f"{corner}_*")
-            if "sample" not in path.name and all(setting in path.name for setting in settings)]
+def runs():
+    for corner, settings, what in CROSSINGS:
+        benches = COMMON_MODE_BENCHES if any(item.startswith("vcm=") for item in settings) else BENCHES
+        for bench in benches:
+            yield bench, corner, settings, what
+
+
+def figures(bench, corner, settings):
+    """Run one bench at one crossing and return the figures its post script printed, or the failure."""
+    tag = "_".join([corner] + [item.replace("=", "") for item in settings if item.startswith("vcm=")])
+    out = ROOT / "build" / "crossings" / f"{bench}_{tag}"
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    for item in settings:
+        command += ["--at", item]
+    try:
+        result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True, timeout=3600)
+    except subprocess.TimeoutExpired:
+        return None, "timed out after 3600 s"
+    logs = sorted((out / "spec" / bench).glob("*/post.log"))
     values = {}
-    logs = [min(runs, key=lambda path: len(path.name)) / "post.log"] if runs else []
-    for log in logs:
-        if not log.is_file():
-            continue
-        for line in log.read_text().splitlines():
-            if " = " in line:
-                name, value = line.split(" = ", 1)
-                values[name.strip()] = value.strip()
-    if not values:
-        tail = (result.stdout + result.stderr).strip().splitlines()[-3:]
-        return None, " ".join(tail)
+    for line in (logs[0].read_text().splitlines() if len(logs) == 1 else []):
+        if " = " in line:
+            name, value = line.split(" = ", 1)
+            values[name.strip()] = value.strip()
+    if len(logs) != 1 or not values:
+        tail = (result.stdout + result.stderr).strip().splitlines()[-2:]
+        return None, " ".join(tail) or f"no single run folder under {out}"
     return values, ""
 
 
-def main():
-    rows = []
-    failed = 0
-    for bench, corner, at, what in RUNS:
-        values, failure = figures(bench, corner, at)
-        if values is None:
-            failed += 1
-            rows.append(f"| {bench} | {corner}, {at} | {what} | no figure: {failure} |")
-        else:
-            shown = ", ".join(f"{name} {value}" for name, value in values.items())
-            rows.append(f"| {bench} | {corner}, {at} | {what} | {shown} |")
-        print(rows[-1], flush=True)
-    commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
+def commit():
+    head = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True, text=True).stdout.strip()
     changed = subprocess.run(["git", "status", "--porcelain", "--untracked-files=no"], cwd=ROOT, capture_output=True,
                              text=True).stdout.strip()
-    if changed:
-        commit = f"{commit or 'unknown'} with uncommitted changes"
+    head = head or "unknown"
+    return f"{head} with uncommitted changes" if changed else head
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=2, help="benches run side by side, one thread each")
+    args = parser.parse_args(argv)
+
+    work = list(runs())
+    with ThreadPoolExecutor(max_workers=max(1, args.jobs)) as pool:
+        results = list(pool.map(lambda run: figures(*run[:3]), work))
+
+    rows = []
+    failed = 0
+    for (bench, corner, settings, what), (values, failure) in zip(work, results):
+        where = f"{corner}, {' '.join(settings)}"
+        if values is None:
+            failed += 1
+            rows.append(f"| {bench} | {where} | {what} | no figure: {failure} |")
+        else:
+            shown = ", ".join(f"{name} {value}" for name, value in values.items())
+            rows.append(f"| {bench} | {where} | {what} | {shown} |")
+        print(rows[-1], flush=True)
+
     text = [
         "# Crossing runs",
         "",
-        f"Generated by tools/crossings.py (`make crossings`) at commit {commit or 'unknown'}, on the schematic.",
-        "Each row is one `signoff sim` run of the bench at the corner with the settings given, without mismatch samples.",
-        "A failed run is recorded with its message.",
+        f"Generated by tools/crossings.py (`make crossings`) at commit {commit()}, on the schematic.",
+        "Each row is one `signoff sim` run of the bench at the crossing given, without mismatch samples. The",
+        "crossing corners are defined in tools/crossings.toml, the common-mode runs use the slow corner of the",
+        "specification. A failed run is recorded with its message.",
         "",
         "| bench | corner and settings | case | figures |",
         "|---|---|---|---|",
         *rows,
         "",
+        f"{len(rows) - failed} of {len(rows)} runs gave figures.",
+        "",
     ]
-    (ROOT / "doc" / "crossings.md").write_text("\n".join(text))
+    RECORD.write_text("\n".join(text))
     return 1 if failed else 0
 
 
