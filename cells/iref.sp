@@ -55,7 +55,7 @@ xmn nb nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 10, L 4 um (gmid nmos_tt)
 
 * OTA
 xmt tail nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 10, L 4 um (gmid nmos_tt)
-xmi1 om vref tail vss sg13_hv_nmos w=32u l=8u ng=4 ; gm/ID 14, L 8 um (gmid nmos_tt), 256 um2 for the zero level
+xmi1 om vref tail vss sg13_hv_nmos w=32u l=8u ng=4 ; 256 um2 for the zero level
 xmi2 drive vr tail vss sg13_hv_nmos w=32u l=8u ng=4
 xml1 om om vdd vdd sg13_hv_pmos w=8u l=4u ; gm/ID 8, L 4 um (gmid pmos_tt)
 xml2 drive om vdd vdd sg13_hv_pmos w=8u l=4u ; gm/ID 8, L 4 um (gmid pmos_tt)
