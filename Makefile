@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches crossings
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings
 
 # main job: the power bench at the typical corner
 demo:
@@ -30,6 +30,10 @@ gmid:
 
 loop-benches:
 	$(PYTHON) tools/loop_benches.py
+
+# replica squarers from the core squarer's units
+replica:
+	$(PYTHON) tools/replica_netlist.py
 
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings:

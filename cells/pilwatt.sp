@@ -20,7 +20,7 @@ xby vdd vss vyp vyn ib_bota_y a1 b2 c2 d1 a2 b1 c1 d2 byp byp byn byn bota
 * MULTIPLIER AND SERVO
 xcore vdd vss a1 a2 b1 b2 c1 c2 d1 d2 vg vag product mult_core
 xrep vdd vss vg vag ib_replica ps1 ps0 replica
-xsrv vdd vss vag servo_out ps1 ps0 servo
+xsrv vdd vss vag servo_out ps1 servo
 
 * AVERAGING AND OUTPUT
 xlpf vdd vss vt ib_filter vf lpf

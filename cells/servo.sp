@@ -1,30 +1,28 @@
-.subckt servo vdd vss vag vg ps1 ps0
+.subckt servo vdd vss vag vg ps1
 
 * VAG DIODE
 * the reference pushes 5 uA into vag; 10/16 um is M1 scaled by 5/4, so each squarer
 * side runs at 4 uA with V0 = vag - VT
 xdv1 vag vag dvs vss sg13_hv_nmos w=10u l=8u
 xdv2 dvs vag vss vss sg13_hv_nmos w=10u l=8u
+* vg couples into vag through every triode gate, and vag moves S0 and S1 alike, but S0 returns
+* through the slow mirror; the capacitor holds vag still near the loop crossing
+xcv vag vss cap_cmim w=82u l=82u ; 10 pF
 
-* TARGET CURRENT
-* I_S = 1.64 uA from the vag line, centred on the fitted gain at tt; its drain sits near vag like the diode's
-xis1 err vag iss vss sg13_hv_nmos w=3.27u l=8u
-xis2 iss vag vss vss sg13_hv_nmos w=3.27u l=8u
-
-* SENSE MIRROR
-* unit copies of the replica drain loads; S1 flows into err, S0 is turned round and taken out
-xrs1 vdd ss1 vss rppd w=1u l=115u
-xms1 err ps1 ss1 vdd sg13_hv_pmos w=8u l=2u
-xrs0 vdd ss0 vss rppd w=1u l=115u
-xms0 sz ps0 ss0 vdd sg13_hv_pmos w=8u l=2u
-xmz1 sz sz szs vss sg13_hv_nmos w=4u l=4u
-xrz1 szs vss vss rppd w=1u l=96u
-xmz2 err sz szs2 vss sg13_hv_nmos w=4u l=4u
-xrz2 szs2 vss vss rppd w=1u l=96u
+* DRAIN LEVEL
+* One core squarer pair at zero input into one CCI input unit, so level sits at the core's drain
+* voltage. It is the OTA's reference and the return of the error resistor. Its current is not
+* mirrored, so the resistor's current stays out of the balance at ps1.
+xrlv vdd lvs vss rppd w=1u l=115u
+xplv level level lvs vdd sg13_hv_pmos w=8u l=2u
+xlv1a level vag lv1 vss sg13_hv_nmos w=8u l=8u
+xlv1b lv1 vag vss vss sg13_hv_nmos w=8u l=8u
+xlv2a level vag lv2 vss sg13_hv_nmos w=8u l=8u
+xlv2b lv2 vag vss vss sg13_hv_nmos w=8u l=8u
 
 * ERROR RESISTOR
-* 300 kOhm from err to vag sets the error gain; the OTA offset enters as offset/300 kOhm of I_S
-xre err vag vss rppd w=0.5u l=584u
+* from ps1 to level; the OTA offset enters as offset/200 kOhm of I_S
+xre ps1 level vss rppd w=0.5u l=389u
 
 * PMOS BIAS
 * 2 uA from the vag line into a 4/4 um PMOS diode (gmid pmos_tt gm/ID 8, L 4 um)
@@ -33,22 +31,26 @@ xnb2 nbs vag vss vss sg13_hv_nmos w=4u l=8u
 xpb pb pb vdd vdd sg13_hv_pmos w=4u l=4u
 
 * OTA FIRST STAGE
-* 20/4 um PMOS pair for offset, at only 0.125 uA each (weak inversion, gm about 4 uS) so the loop
-* crosses near 200 kHz, well below the 1 MHz pole of the error node; err drives the side that
-* faces the output, so vg rises when S1 - S0 exceeds I_S
-xpt tail pb vdd vdd sg13_hv_pmos w=0.5u l=4u
-xp1 n1d vag tail vdd sg13_hv_pmos w=20u l=4u
-xp2 n1 err tail vdd sg13_hv_pmos w=20u l=4u
-xn1 n1d n1d vss vss sg13_hv_nmos w=4u l=8u
-xn2 n1 n1d vss vss sg13_hv_nmos w=4u l=8u
+* NMOS pair, since ps1 and level sit at the core's drain voltage (1.5 V at slow, 2.3 V at fast).
+* 40/8 um for offset, at 62 nA a side in weak inversion (gm about 2 uS); ps1 drives the diode
+* side, so vg falls when S1 - S0 falls below I_S.
+xnt1 tail vag nts1 vss sg13_hv_nmos w=0.5u l=8u ; 0.125 uA, 1/40 of the vag diode
+xnt2 nts1 vag nts2 vss sg13_hv_nmos w=0.5u l=8u
+xnt3 nts2 vag nts3 vss sg13_hv_nmos w=0.5u l=8u
+xnt4 nts3 vag vss vss sg13_hv_nmos w=0.5u l=8u
+xn1 n1d ps1 tail vss sg13_hv_nmos w=40u l=8u
+xn2 n1 level tail vss sg13_hv_nmos w=40u l=8u
+xp1 n1d n1d vdd vdd sg13_hv_pmos w=2u l=10u ; strong inversion, so the load adds little offset
+xp2 n1 n1d vdd vdd sg13_hv_pmos w=2u l=10u
 
 * OTA SECOND STAGE
-* 4 uA, and the PMOS load reaches vdd - 0.2 V so vg can rise to 2.7 V at slow
-xn3 vg n1 vss vss sg13_hv_nmos w=8u l=2u
-xp3 vg pb vdd vdd sg13_hv_pmos w=8u l=4u
+* 4 uA into vg; the PMOS can take vg to vdd - 0.2 V
+xp3 vg n1 vdd vdd sg13_hv_pmos w=16u l=2u
+xn3 vg vag ns3 vss sg13_hv_nmos w=8u l=8u ; 4 uA, 4/5 of the vag diode
+xn4 ns3 vag vss vss sg13_hv_nmos w=8u l=8u
 
 * COMPENSATION
-xcc n1z vg cap_cmim w=30u l=30u
+xcc n1z vg cap_cmim w=63.2u l=63.2u ; 6 pF
 xrz n1 n1z vss rppd w=1u l=77u
 
 * START-UP
@@ -64,7 +66,8 @@ xnk2 nks vag vss vss sg13_hv_nmos w=0.5u l=8u
 xsu n1 kick vss vss sg13_hv_nmos w=2u l=1u
 
 * WIRE LOADS
-xwe err vss cparasitic c=20f
+xwe ps1 vss cparasitic c=20f
+xwl level vss cparasitic c=20f
 xwg vg vss cparasitic c=40f
 
 .ends servo

@@ -1,0 +1,174 @@
+#!/usr/bin/env python3
+"""Type out cells/replica.sp, the servo's replica squarers built from the core squarer's own units."""
+
+import sys
+from pathlib import Path
+
+OUTPUT = Path(__file__).resolve().parents[1] / "cells" / "replica.sp"
+
+# CORE UNITS
+# The sizes of one side of the core squarer in cells/squarer.sp. When the core changes, these
+# follow it and the script is run again (make replica).
+PAIR_UNIT = (8, 8)       # M1, M2 unit w, l in um
+PAIR_SERIES = 2          # units in series in one core side, W/L 8/16 = 0.5
+STRIP_UNIT = (1, 46)     # R_p strip w, l in um
+TRIODE_UNIT = (6, 4)     # M3, M4 w, l in um
+
+# Each replica part is SCALE strings of SCALE times the core's series count, so W/L and the
+# square count stay the core's and the area grows SCALE**2 times.
+SCALE = 3
+
+# One CCI input unit (cells/cci.sp): the drain level and the mirror follow it.
+CCI_UNIT = (8, 2)        # PMOS w, l in um
+CCI_STRIP = (1, 115)     # rppd w, l in um, 30 kOhm
+
+
+def um(value):
+    return f"{value:g}u"
+
+
+def string(prefix, drain, gate, source, unit, count, kind="sg13_hv_nmos", note=""):
+    """Devices in series from drain to source, each of one unit."""
+    lines = []
+    nodes = [drain] + [f"{prefix}_{index}" for index in range(1, count)] + [source]
+    for index in range(count):
+        line = f"x{prefix}{index + 1} {nodes[index]} {gate} {nodes[index + 1]} vss {kind} w={um(unit[0])} l={um(unit[1])}"
+        if index == 0 and note:
+            line += f" ; {note}"
+        lines.append(line)
+    return lines
+
+
+def array(prefix, drain, gate, source, unit, series, note):
+    """SCALE parallel strings of SCALE x series units."""
+    lines = []
+    for number in range(SCALE):
+        label = f"{prefix}{chr(ord('a') + number)}"
+        lines += string(label, drain, gate, source, unit, SCALE * series, note=note if number == 0 else "")
+    return lines
+
+
+def resistor_array(prefix, plus, minus, unit, note):
+    """SCALE parallel strings of SCALE strips in series."""
+    lines = []
+    for number in range(SCALE):
+        nodes = [plus] + [f"{prefix}{chr(ord('a') + number)}_{index}" for index in range(1, SCALE)] + [minus]
+        for index in range(SCALE):
+            line = f"x{prefix}{chr(ord('a') + number)}{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd w={um(unit[0])} l={um(unit[1])}"
+            if number == 0 and index == 0:
+                line += f" ; {note}"
+            lines.append(line)
+    return lines
+
+
+def segments(prefix, plus, minus, width, length, count, note=""):
+    """One rppd resistor as count equal strips in series."""
+    nodes = [plus] + [f"{prefix}_{index}" for index in range(1, count)] + [minus]
+    lines = []
+    for index in range(count):
+        line = f"x{prefix}{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd w={um(width)} l={um(length / count)}"
+        if index == 0 and note:
+            line += f" ; {note}"
+        lines.append(line)
+    return lines
+
+
+def netlist():
+    pair_wl = f"W/L {SCALE} x {PAIR_UNIT[0]:g}/{SCALE * PAIR_SERIES * PAIR_UNIT[1]:g} = {PAIR_UNIT[0] / (PAIR_SERIES * PAIR_UNIT[1]):g} as the core side"
+    triode_wl = f"W/L {SCALE} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g} = {TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device"
+    strip_note = f"{STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's strip"
+    area = SCALE ** 2
+    out = [".subckt replica vdd vss vg vag ibias ps1 ps0", ""]
+
+    out += [
+        "* NMOS LINE",
+        "* Every NMOS unit is 120/10 um over 60 kOhm at 5 uA (gm/ID 15, L 10 um, gmid nmos_tt), area for",
+        "* matching. The pull units work into the R1 input that falls, which sits lowest at ff and 125 C, so",
+        "* 0.3 V of degeneration, 0.17 V of vdsat at 125 C (gmid nmos_ff) and 50 mV stay below 0.575 V.",
+        "xnd ibias ibias nds vss sg13_hv_nmos w=120u l=10u ng=6 ; ibias diode",
+        *segments("rnd", "nds", "vss", 2.5, 576, 3, "60 kOhm, area for matching"),
+        "xnc bank ibias ncs vss sg13_hv_nmos w=120u l=10u ng=6 ; copy into the PMOS bank",
+        *segments("rnc", "ncs", "vss", 2.5, 576, 3),
+        "",
+        "* TEST CURRENT SINK",
+        "* two units, I_T = 10 uA out of the R1 input that falls",
+        "xnt1 test2 ibias nts1 vss sg13_hv_nmos w=120u l=10u ng=6",
+        *segments("rnt1", "nts1", "vss", 2.5, 576, 3),
+        "xnt2 test2 ibias nts2 vss sg13_hv_nmos w=120u l=10u ng=6",
+        *segments("rnt2", "nts2", "vss", 2.5, 576, 3),
+        "",
+        "* PMOS BANK",
+        "* Every PMOS unit is 32/4 um over 160 kOhm at 5 uA (gm/ID 8.5, L 4 um, gmid pmos_tt). The 0.8 V of",
+        "* degeneration carries the matching, so the rppd strips hold the area.",
+        "xpd bank bank pds vdd sg13_hv_pmos w=32u l=4u ; bank diode",
+        *segments("rpd", "vdd", "pds", 1.5, 922.5, 3, "160 kOhm"),
+        "",
+        "* TEST CURRENT SOURCE",
+        "* two units push I_T = 10 uA into the R1 input that rises",
+        "xpt1 test1 bank pts1 vdd sg13_hv_pmos w=32u l=4u",
+        *segments("rpt1", "vdd", "pts1", 1.5, 922.5, 3),
+        "xpt2 test1 bank pts2 vdd sg13_hv_pmos w=32u l=4u",
+        *segments("rpt2", "vdd", "pts2", 1.5, 922.5, 3),
+        "",
+        "* TARGET CURRENT",
+        "* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,",
+        "* centred on the fitted gain at tt",
+        "xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density",
+        *segments("rps", "vdd", "pss", 1.15, 1183, 4, "268 kOhm, area for matching"),
+        "",
+    ]
+
+    out += [
+        "* R1 SQUARING PAIR",
+        f"* Each side is {SCALE} strings of {SCALE * PAIR_SERIES} of the core's {PAIR_UNIT[0]:g}/{PAIR_UNIT[1]:g} um units in series,",
+        f"* at the core's W/L and {area} times its area. The nodes are DC, so the area costs no bandwidth.",
+        *array("m1", "ps1", "test1", "vss", PAIR_UNIT, PAIR_SERIES, pair_wl),
+        *array("m2", "ps1", "test2", "vss", PAIR_UNIT, PAIR_SERIES, pair_wl),
+        "",
+        "* R1 INPUT RESISTORS",
+        f"* {SCALE} strings of {SCALE} of the core's strips, at its square count and {area} times its area",
+        *resistor_array("rp1", "test1", "t1", STRIP_UNIT, strip_note),
+        *resistor_array("rp2", "test2", "t2", STRIP_UNIT, strip_note),
+        "",
+        "* R1 TRIODE PART",
+        f"* {SCALE} strings of {SCALE} of the core's devices, at its W/L and {area} times its area",
+        *array("m3", "t1", "vg", "vag", TRIODE_UNIT, 1, triode_wl),
+        *array("m4", "t2", "vg", "vag", TRIODE_UNIT, 1, triode_wl),
+        "",
+        "* R0 SQUARING PAIR",
+        "* The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input",
+        "* sit exactly at vag; R0's gates are tied there, which also keeps S0 defined while the triode",
+        "* devices are off.",
+        *array("z1", "ps0", "vag", "vss", PAIR_UNIT, PAIR_SERIES, pair_wl),
+        *array("z2", "ps0", "vag", "vss", PAIR_UNIT, PAIR_SERIES, pair_wl),
+        "",
+    ]
+
+    out += [
+        "* DRAIN LOADS",
+        "* One PMOS mirror: its diode carries S0 only, and its copy returns S0 into ps1, where I_S joins it.",
+        f"* The diode repeats one CCI input unit ({CCI_UNIT[0]:g}/{CCI_UNIT[1]:g} um over {CCI_STRIP[1] / CCI_STRIP[0]:g} squares of rppd, at one",
+        f"* squarer's standing current) at W/L {CCI_UNIT[0] / CCI_UNIT[1]:g} and its square count, with 1024 um2 of gate and",
+        f"* {SCALE ** 2 * CCI_STRIP[0] * CCI_STRIP[1]:g} um2 of rppd a side, so ps0 sits at the core's drain voltage.",
+        *resistor_array("rd0", "vdd", "sd0", CCI_STRIP, "30 kOhm as the CCI unit's strip"),
+        "xmd0a md0 ps0 sd0 vdd sg13_hv_pmos w=70u l=8u ng=8 ; W/L 70/16 = 4.4 with xmd0b",
+        "xmd0b ps0 ps0 md0 vdd sg13_hv_pmos w=70u l=8u ng=8",
+        *resistor_array("rd1", "vdd", "sd1", CCI_STRIP, "30 kOhm as the CCI unit's strip"),
+        "xmd1a md1 ps0 sd1 vdd sg13_hv_pmos w=70u l=8u ng=8",
+        "xmd1b ps1 ps0 md1 vdd sg13_hv_pmos w=70u l=8u ng=8",
+        "",
+        ".ends replica",
+    ]
+    return "* typed out by tools/replica_netlist.py\n" + "\n".join(out) + "\n"
+
+
+def main(argv):
+    if len(argv) > 1:
+        print("usage: replica_netlist.py", file=sys.stderr)
+        return 2
+    OUTPUT.write_text(netlist())
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
