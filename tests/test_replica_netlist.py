@@ -1,0 +1,65 @@
+import re
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "tools"))
+
+import replica_netlist  # noqa: E402
+
+DEVICE = re.compile(r"^(x\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+\S+\s+sg13_hv_nmos\s+w=([0-9.]+)u\s+l=([0-9.]+)u")
+
+
+def devices(text, gate):
+    found = []
+    for line in text.splitlines():
+        match = DEVICE.match(line)
+        if match and match.group(3) == gate:
+            found.append((match.group(2), match.group(4), float(match.group(5)), float(match.group(6))))
+    return found
+
+
+def composite(found, top, bottom):
+    """W/L and gate area of a network of equal devices in series strings between top and bottom."""
+    strings = sum(1 for drain, _, _, _ in found if drain == top)
+    series = len(found) // strings
+    width, length = found[0][2], found[0][3]
+    assert all((w, l) == (width, length) for _, _, w, l in found)
+    assert sum(1 for _, source, _, _ in found if source == bottom) == strings
+    return strings * width / (series * length), len(found) * width * length
+
+
+def test_committed_cell_is_the_script_output():
+    assert (ROOT / "cells" / "replica.sp").read_text() == replica_netlist.netlist()
+
+
+def test_r1_pair_keeps_the_core_ratio_at_nine_times_the_area():
+    text = replica_netlist.netlist()
+    ratio, area = composite(devices(text, "test1"), "ps1", "vss")
+    assert ratio == pytest.approx(8 / 16)
+    assert area == pytest.approx(9 * 128)
+
+
+def test_r0_pair_matches_r1():
+    # both sides share their gates at vag, so they read as one network of twice the W/L
+    text = replica_netlist.netlist()
+    pair = devices(text, "vag")
+    r0 = [device for device in pair if device[0] == "ps0" or device[0].startswith("z")]
+    ratio, area = composite(r0, "ps0", "vss")
+    assert ratio == pytest.approx(2 * 0.5)
+    assert area == pytest.approx(2 * 9 * 128)
+
+
+def test_triode_part_keeps_the_core_ratio():
+    text = replica_netlist.netlist()
+    arm = [device for device in devices(text, "vg") if device[0] == "t1" or device[0].startswith("m3")]
+    ratio, area = composite(arm, "t1", "vag")
+    assert ratio == pytest.approx(6 / 4)
+    assert area == pytest.approx(9 * 24)
+
+
+def test_extra_argument_is_refused(capsys):
+    assert replica_netlist.main(["replica_netlist.py", "extra"]) == 2
+    assert "usage" in capsys.readouterr().err
