@@ -19,3 +19,12 @@ Raise the degeneration and area of the drain loads and sense copies (about 0.8 V
 200 um2 bring a copy near 0.05 %), take S1 - S0 with one mirror instead of two, and draw I_T and
 I_S from one reference output. Each change is checked against the bandwidth row, since the CCI
 input diodes must stay equal to the replica drain loads.
+
+## Attempt 2
+The sense path was rebuilt as planned (one S0 mirror with I_S injected at the error node, a
+PMOS bank with 0.8 V of degeneration, replica squarers with their own devices at 9 times the
+core's area, I_T = 10 uA). The contributor run gives 0.548 % of gain for servo, replicas and
+reference, against 4.899 % for the first cut. Thirty samples at tt give mean 3.2045 1/V,
+sigma 0.0253 1/V (0.79 %) and three-sigma bounds 3.129 to 3.280 1/V, so the row is met on the
+schematic (`signoff sim signoff/pilwatt.toml transfer --corner tt --samples 30 -j 2`). The design
+and its figures are in the servo sense-path note.
