@@ -33,7 +33,7 @@ vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
 | squarer | cells/squarer.sp |
 | current conveyor | cells/cci.sp |
 | multiplier core (four squarers and the conveyor) | cells/mult_core.sp |
-| replica squarers | cells/replica.sp |
+| replica squarers, typed out by tools/replica_netlist.py from the core's units | cells/replica.sp |
 | servo, with vag diode and start-up | cells/servo.sp |
 | averaging filter | cells/lpf.sp |
 | output buffer | cells/outbuf.sp |
@@ -102,7 +102,7 @@ Two commands on a fresh machine with the tools below:
 
 `bash .ci/run` installs what the checks use and runs `make check`. Other targets:
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
-benches, and `make crossings` runs the benches at crossings of the corner ranges and records
+benches, `make replica` types out the replica cell, and `make crossings` runs the benches at crossings of the corner ranges and records
 them in doc/crossings.md.
 
 ## Tools
@@ -121,7 +121,7 @@ them in doc/crossings.md.
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks, the post script and the measurement module |
-| tools/ | gm/ID sweep and its tables, loop-bench and crossing scripts |
+| tools/ | gm/ID sweep and its tables, loop-bench, replica and crossing scripts |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, crossing runs, design notes |
 | tests/ | tests of the measurement code, planted faults |
