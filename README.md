@@ -33,7 +33,7 @@ vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
 | squarer | cells/squarer.sp |
 | current conveyor | cells/cci.sp |
 | multiplier core (four squarers and the conveyor) | cells/mult_core.sp |
-| replica squarers | cells/replica.sp |
+| replica squarers, typed out by tools/replica_netlist.py from the core's units | cells/replica.sp |
 | servo, with vag diode and start-up | cells/servo.sp |
 | averaging filter | cells/lpf.sp |
 | output buffer | cells/outbuf.sp |
@@ -137,7 +137,7 @@ Two commands on a fresh machine with the tools below:
 GDS and runs the own rule script on it. Other targets: `make layout` builds
 build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
-benches, and `make crossings` runs the benches at crossings of the corner ranges and records
+benches, `make replica` types out the replica cell, and `make crossings` runs the benches at crossings of the corner ranges and records
 them in doc/crossings.md.
 
 ## Tools
@@ -157,7 +157,7 @@ them in doc/crossings.md.
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks, the post script and the measurement module |
-| tools/ | gm/ID sweep and its tables, loop-bench and crossing scripts |
+| tools/ | gm/ID sweep and its tables, loop-bench, replica and crossing scripts |
 | layout/ | core layout script, its device library script, own rule script, plot |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, crossing runs, design notes |
