@@ -178,10 +178,10 @@ xz2c6 z2c_5 vag vss vss sg13_hv_nmos w=8u l=8u
 
 * DRAIN LOADS
 * One PMOS mirror: its diode carries S0 only, and its copy returns S0 into ps1, where I_S joins it.
-* The diode repeats one CCI input unit (8/2 um over 115 squares of rppd, at one
+* The diode repeats the drain-level unit of the servo (8/2 um over 115 squares of rppd, at one
 * squarer's standing current) at W/L 4 and its square count, with 1024 um2 of gate and
-* 1035 um2 of rppd a side, so ps0 sits at the core's drain voltage.
-xrd0a1 vdd rd0a_1 vss rppd w=1u l=115u ; 30 kOhm as the CCI unit's strip
+* 1035 um2 of rppd a side, so ps0 sits at the servo's drain level.
+xrd0a1 vdd rd0a_1 vss rppd w=1u l=115u ; 30 kOhm as the drain-level unit's strip
 xrd0a2 rd0a_1 rd0a_2 vss rppd w=1u l=115u
 xrd0a3 rd0a_2 sd0 vss rppd w=1u l=115u
 xrd0b1 vdd rd0b_1 vss rppd w=1u l=115u
@@ -192,7 +192,7 @@ xrd0c2 rd0c_1 rd0c_2 vss rppd w=1u l=115u
 xrd0c3 rd0c_2 sd0 vss rppd w=1u l=115u
 xmd0a md0 ps0 sd0 vdd sg13_hv_pmos w=70u l=8u ng=8 ; W/L 70/16 = 4.4 with xmd0b
 xmd0b ps0 ps0 md0 vdd sg13_hv_pmos w=70u l=8u ng=8
-xrd1a1 vdd rd1a_1 vss rppd w=1u l=115u ; 30 kOhm as the CCI unit's strip
+xrd1a1 vdd rd1a_1 vss rppd w=1u l=115u ; 30 kOhm as the drain-level unit's strip
 xrd1a2 rd1a_1 rd1a_2 vss rppd w=1u l=115u
 xrd1a3 rd1a_2 sd1 vss rppd w=1u l=115u
 xrd1b1 vdd rd1b_1 vss rppd w=1u l=115u

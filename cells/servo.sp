@@ -10,9 +10,9 @@ xdv2 dvs vag vss vss sg13_hv_nmos w=10u l=8u
 xcv vag vss cap_cmim w=82u l=82u ; 10 pF
 
 * DRAIN LEVEL
-* One core squarer pair at zero input into one CCI input unit, so level sits at the core's drain
-* voltage. It is the OTA's reference and the return of the error resistor. Its current is not
-* mirrored, so the resistor's current stays out of the balance at ps1.
+* One core squarer pair at zero input into a PMOS diode unit (8/2 um over 30 kOhm) sets level, which
+* the replica drains follow. It is the OTA's reference and the return of the error resistor. Its
+* current is not mirrored, so the resistor's current stays out of the balance at ps1.
 xrlv vdd lvs vss rppd w=1u l=115u
 xplv level level lvs vdd sg13_hv_pmos w=8u l=2u
 xlv1a level vag lv1 vss sg13_hv_nmos w=8u l=8u
@@ -31,7 +31,7 @@ xnb2 nbs vag vss vss sg13_hv_nmos w=4u l=8u
 xpb pb pb vdd vdd sg13_hv_pmos w=4u l=4u
 
 * OTA FIRST STAGE
-* NMOS pair, since ps1 and level sit at the core's drain voltage (1.5 V at slow, 2.3 V at fast).
+* NMOS pair, since ps1 and level sit at 1.5 V at slow and 2.3 V at fast.
 * 40/8 um for offset, at 62 nA a side in weak inversion (gm about 2 uS); ps1 drives the diode
 * side, so vg falls when S1 - S0 falls below I_S.
 xnt1 tail vag nts1 vss sg13_hv_nmos w=0.5u l=8u ; 0.125 uA, 1/40 of the vag diode

@@ -18,9 +18,9 @@ TRIODE_UNIT = (6, 4)     # M3, M4 w, l in um
 # square count stay the core's and the area grows SCALE**2 times.
 SCALE = 3
 
-# One CCI input unit (cells/cci.sp): the drain level and the mirror follow it.
-CCI_UNIT = (8, 2)        # PMOS w, l in um
-CCI_STRIP = (1, 115)     # rppd w, l in um, 30 kOhm
+# PMOS diode unit of the drain level; the S0 mirror follows it.
+LEVEL_UNIT = (8, 2)        # PMOS w, l in um
+LEVEL_STRIP = (1, 115)     # rppd w, l in um, 30 kOhm
 
 
 def um(value):
@@ -147,13 +147,13 @@ def netlist():
     out += [
         "* DRAIN LOADS",
         "* One PMOS mirror: its diode carries S0 only, and its copy returns S0 into ps1, where I_S joins it.",
-        f"* The diode repeats one CCI input unit ({CCI_UNIT[0]:g}/{CCI_UNIT[1]:g} um over {CCI_STRIP[1] / CCI_STRIP[0]:g} squares of rppd, at one",
-        f"* squarer's standing current) at W/L {CCI_UNIT[0] / CCI_UNIT[1]:g} and its square count, with 1024 um2 of gate and",
-        f"* {SCALE ** 2 * CCI_STRIP[0] * CCI_STRIP[1]:g} um2 of rppd a side, so ps0 sits at the core's drain voltage.",
-        *resistor_array("rd0", "vdd", "sd0", CCI_STRIP, "30 kOhm as the CCI unit's strip"),
+        f"* The diode repeats the drain-level unit of the servo ({LEVEL_UNIT[0]:g}/{LEVEL_UNIT[1]:g} um over {LEVEL_STRIP[1] / LEVEL_STRIP[0]:g} squares of rppd, at one",
+        f"* squarer's standing current) at W/L {LEVEL_UNIT[0] / LEVEL_UNIT[1]:g} and its square count, with 1024 um2 of gate and",
+        f"* {SCALE ** 2 * LEVEL_STRIP[0] * LEVEL_STRIP[1]:g} um2 of rppd a side, so ps0 sits at the servo's drain level.",
+        *resistor_array("rd0", "vdd", "sd0", LEVEL_STRIP, "30 kOhm as the drain-level unit's strip"),
         "xmd0a md0 ps0 sd0 vdd sg13_hv_pmos w=70u l=8u ng=8 ; W/L 70/16 = 4.4 with xmd0b",
         "xmd0b ps0 ps0 md0 vdd sg13_hv_pmos w=70u l=8u ng=8",
-        *resistor_array("rd1", "vdd", "sd1", CCI_STRIP, "30 kOhm as the CCI unit's strip"),
+        *resistor_array("rd1", "vdd", "sd1", LEVEL_STRIP, "30 kOhm as the drain-level unit's strip"),
         "xmd1a md1 ps0 sd1 vdd sg13_hv_pmos w=70u l=8u ng=8",
         "xmd1b ps1 ps0 md1 vdd sg13_hv_pmos w=70u l=8u ng=8",
         "",
