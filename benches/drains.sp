@@ -26,15 +26,16 @@ rload vout 0 1meg
 optran 1 1 1 0.5u 3m 0
 op
 
-* CCI inputs of the core, replica drains and the servo's drain level
+* conveyor inputs of the core, replica pair drains, the servo's drain level and the error node
 let core_sum_v = v(xdut.x1.xcore.sum)
 let core_diff_v = v(xdut.x1.xcore.diff)
-let r1_drain_v = v(xdut.x1.ps1)
-let r0_drain_v = v(xdut.x1.ps0)
+let r1_drain_v = v(xdut.x1.xrep.d1)
+let r0_drain_v = v(xdut.x1.xrep.d0)
 let level_v = v(xdut.x1.xsrv.level)
 let r1_offset_mv = 1000 * (r1_drain_v - core_sum_v)
 let r0_offset_mv = 1000 * (r0_drain_v - core_sum_v)
-print core_sum_v core_diff_v r1_drain_v r0_drain_v level_v r1_offset_mv r0_offset_mv
+let error_node_v = v(xdut.x1.ps1)
+print core_sum_v core_diff_v r1_drain_v r0_drain_v level_v error_node_v r1_offset_mv r0_offset_mv
 
 * servo state and the pull sink's headroom
 let vg_v = v(xdut.vg)

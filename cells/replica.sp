@@ -56,37 +56,37 @@ xrps4 rps_3 pss vss rppd w=1.15u l=295.75u
 * R1 SQUARING PAIR
 * Each side is 3 strings of 6 of the core's 8/8 um units in series,
 * at the core's W/L and 9 times its area. The nodes are DC, so the area costs no bandwidth.
-xm1a1 ps1 test1 m1a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
+xm1a1 d1 test1 m1a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
 xm1a2 m1a_1 test1 m1a_2 vss sg13_hv_nmos w=8u l=8u
 xm1a3 m1a_2 test1 m1a_3 vss sg13_hv_nmos w=8u l=8u
 xm1a4 m1a_3 test1 m1a_4 vss sg13_hv_nmos w=8u l=8u
 xm1a5 m1a_4 test1 m1a_5 vss sg13_hv_nmos w=8u l=8u
 xm1a6 m1a_5 test1 vss vss sg13_hv_nmos w=8u l=8u
-xm1b1 ps1 test1 m1b_1 vss sg13_hv_nmos w=8u l=8u
+xm1b1 d1 test1 m1b_1 vss sg13_hv_nmos w=8u l=8u
 xm1b2 m1b_1 test1 m1b_2 vss sg13_hv_nmos w=8u l=8u
 xm1b3 m1b_2 test1 m1b_3 vss sg13_hv_nmos w=8u l=8u
 xm1b4 m1b_3 test1 m1b_4 vss sg13_hv_nmos w=8u l=8u
 xm1b5 m1b_4 test1 m1b_5 vss sg13_hv_nmos w=8u l=8u
 xm1b6 m1b_5 test1 vss vss sg13_hv_nmos w=8u l=8u
-xm1c1 ps1 test1 m1c_1 vss sg13_hv_nmos w=8u l=8u
+xm1c1 d1 test1 m1c_1 vss sg13_hv_nmos w=8u l=8u
 xm1c2 m1c_1 test1 m1c_2 vss sg13_hv_nmos w=8u l=8u
 xm1c3 m1c_2 test1 m1c_3 vss sg13_hv_nmos w=8u l=8u
 xm1c4 m1c_3 test1 m1c_4 vss sg13_hv_nmos w=8u l=8u
 xm1c5 m1c_4 test1 m1c_5 vss sg13_hv_nmos w=8u l=8u
 xm1c6 m1c_5 test1 vss vss sg13_hv_nmos w=8u l=8u
-xm2a1 ps1 test2 m2a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
+xm2a1 d1 test2 m2a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
 xm2a2 m2a_1 test2 m2a_2 vss sg13_hv_nmos w=8u l=8u
 xm2a3 m2a_2 test2 m2a_3 vss sg13_hv_nmos w=8u l=8u
 xm2a4 m2a_3 test2 m2a_4 vss sg13_hv_nmos w=8u l=8u
 xm2a5 m2a_4 test2 m2a_5 vss sg13_hv_nmos w=8u l=8u
 xm2a6 m2a_5 test2 vss vss sg13_hv_nmos w=8u l=8u
-xm2b1 ps1 test2 m2b_1 vss sg13_hv_nmos w=8u l=8u
+xm2b1 d1 test2 m2b_1 vss sg13_hv_nmos w=8u l=8u
 xm2b2 m2b_1 test2 m2b_2 vss sg13_hv_nmos w=8u l=8u
 xm2b3 m2b_2 test2 m2b_3 vss sg13_hv_nmos w=8u l=8u
 xm2b4 m2b_3 test2 m2b_4 vss sg13_hv_nmos w=8u l=8u
 xm2b5 m2b_4 test2 m2b_5 vss sg13_hv_nmos w=8u l=8u
 xm2b6 m2b_5 test2 vss vss sg13_hv_nmos w=8u l=8u
-xm2c1 ps1 test2 m2c_1 vss sg13_hv_nmos w=8u l=8u
+xm2c1 d1 test2 m2c_1 vss sg13_hv_nmos w=8u l=8u
 xm2c2 m2c_1 test2 m2c_2 vss sg13_hv_nmos w=8u l=8u
 xm2c3 m2c_2 test2 m2c_3 vss sg13_hv_nmos w=8u l=8u
 xm2c4 m2c_3 test2 m2c_4 vss sg13_hv_nmos w=8u l=8u
@@ -139,42 +139,57 @@ xm4c3 m4c_2 vg vag vss sg13_hv_nmos w=6u l=4u
 * The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input
 * sit exactly at vag; R0's gates are tied there, which also keeps S0 defined while the triode
 * devices are off.
-xz1a1 ps0 vag z1a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
+xz1a1 d0 vag z1a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
 xz1a2 z1a_1 vag z1a_2 vss sg13_hv_nmos w=8u l=8u
 xz1a3 z1a_2 vag z1a_3 vss sg13_hv_nmos w=8u l=8u
 xz1a4 z1a_3 vag z1a_4 vss sg13_hv_nmos w=8u l=8u
 xz1a5 z1a_4 vag z1a_5 vss sg13_hv_nmos w=8u l=8u
 xz1a6 z1a_5 vag vss vss sg13_hv_nmos w=8u l=8u
-xz1b1 ps0 vag z1b_1 vss sg13_hv_nmos w=8u l=8u
+xz1b1 d0 vag z1b_1 vss sg13_hv_nmos w=8u l=8u
 xz1b2 z1b_1 vag z1b_2 vss sg13_hv_nmos w=8u l=8u
 xz1b3 z1b_2 vag z1b_3 vss sg13_hv_nmos w=8u l=8u
 xz1b4 z1b_3 vag z1b_4 vss sg13_hv_nmos w=8u l=8u
 xz1b5 z1b_4 vag z1b_5 vss sg13_hv_nmos w=8u l=8u
 xz1b6 z1b_5 vag vss vss sg13_hv_nmos w=8u l=8u
-xz1c1 ps0 vag z1c_1 vss sg13_hv_nmos w=8u l=8u
+xz1c1 d0 vag z1c_1 vss sg13_hv_nmos w=8u l=8u
 xz1c2 z1c_1 vag z1c_2 vss sg13_hv_nmos w=8u l=8u
 xz1c3 z1c_2 vag z1c_3 vss sg13_hv_nmos w=8u l=8u
 xz1c4 z1c_3 vag z1c_4 vss sg13_hv_nmos w=8u l=8u
 xz1c5 z1c_4 vag z1c_5 vss sg13_hv_nmos w=8u l=8u
 xz1c6 z1c_5 vag vss vss sg13_hv_nmos w=8u l=8u
-xz2a1 ps0 vag z2a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
+xz2a1 d0 vag z2a_1 vss sg13_hv_nmos w=8u l=8u ; W/L 3 x 8/48 = 0.5 as the core side
 xz2a2 z2a_1 vag z2a_2 vss sg13_hv_nmos w=8u l=8u
 xz2a3 z2a_2 vag z2a_3 vss sg13_hv_nmos w=8u l=8u
 xz2a4 z2a_3 vag z2a_4 vss sg13_hv_nmos w=8u l=8u
 xz2a5 z2a_4 vag z2a_5 vss sg13_hv_nmos w=8u l=8u
 xz2a6 z2a_5 vag vss vss sg13_hv_nmos w=8u l=8u
-xz2b1 ps0 vag z2b_1 vss sg13_hv_nmos w=8u l=8u
+xz2b1 d0 vag z2b_1 vss sg13_hv_nmos w=8u l=8u
 xz2b2 z2b_1 vag z2b_2 vss sg13_hv_nmos w=8u l=8u
 xz2b3 z2b_2 vag z2b_3 vss sg13_hv_nmos w=8u l=8u
 xz2b4 z2b_3 vag z2b_4 vss sg13_hv_nmos w=8u l=8u
 xz2b5 z2b_4 vag z2b_5 vss sg13_hv_nmos w=8u l=8u
 xz2b6 z2b_5 vag vss vss sg13_hv_nmos w=8u l=8u
-xz2c1 ps0 vag z2c_1 vss sg13_hv_nmos w=8u l=8u
+xz2c1 d0 vag z2c_1 vss sg13_hv_nmos w=8u l=8u
 xz2c2 z2c_1 vag z2c_2 vss sg13_hv_nmos w=8u l=8u
 xz2c3 z2c_2 vag z2c_3 vss sg13_hv_nmos w=8u l=8u
 xz2c4 z2c_3 vag z2c_4 vss sg13_hv_nmos w=8u l=8u
 xz2c5 z2c_4 vag z2c_5 vss sg13_hv_nmos w=8u l=8u
 xz2c6 z2c_5 vag vss vss sg13_hv_nmos w=8u l=8u
+
+* COMMON-GATE DRAINS
+* The pairs end in common-gate devices at the density of the conveyor's inputs, on a copy of the
+* conveyor's vcas branch, so replica and core drains sit at one voltage (about 1 V) while ps1 and
+* ps0 stay at the drain level for the OTA's NMOS pair.
+xkn1a kd vag kn1 vss sg13_hv_nmos w=8u l=8u ; one squarer side, as the conveyor's
+xkn1b kn1 vag vss vss sg13_hv_nmos w=8u l=8u
+xrkd vdd skd vss rppd w=1u l=531u
+xmkd kd kd skd vdd sg13_hv_pmos w=20u l=8u
+xrkb vdd skb vss rppd w=1u l=1062u
+xmkb vcas kd skb vdd sg13_hv_pmos w=10u l=8u
+xcgb vcas vcas rb vss sg13_hv_nmos w=10u l=1u
+xrb rb vss vss rppd w=0.5u l=885u
+xcg1 ps1 vcas d1 vss sg13_hv_nmos w=54u l=1u ; S0 + I_S, 11.7 uA, at the conveyor's 4.35 uA per 20 um
+xcg0 ps0 vcas d0 vss sg13_hv_nmos w=40u l=1u ; S0, 8.7 uA
 
 * DRAIN LOADS
 * One PMOS mirror: its diode carries S0 only, and its copy returns S0 into ps1, where I_S joins it.

@@ -10,9 +10,10 @@ xdv2 dvs vag vss vss sg13_hv_nmos w=10u l=8u
 xcv vag vss cap_cmim w=82u l=82u ; 10 pF
 
 * DRAIN LEVEL
-* One core squarer pair at zero input into a PMOS diode unit (8/2 um over 30 kOhm) sets level, which
-* the replica drains follow. It is the OTA's reference and the return of the error resistor. Its
-* current is not mirrored, so the resistor's current stays out of the balance at ps1.
+* One core squarer pair at zero input into a PMOS diode unit (8/2 um over 30 kOhm) sets level, the
+* OTA's reference and the return of the error resistor, which the error node ps1 and the mirror
+* diode ps0 follow. Its current is not mirrored, so the resistor's current stays out of the balance
+* at ps1.
 xrlv vdd lvs vss rppd w=1u l=115u
 xplv level level lvs vdd sg13_hv_pmos w=8u l=2u
 xlv1a level vag lv1 vss sg13_hv_nmos w=8u l=8u

@@ -37,7 +37,7 @@ def test_committed_cell_is_the_script_output():
 
 def test_r1_pair_keeps_the_core_ratio_at_nine_times_the_area():
     text = replica_netlist.netlist()
-    ratio, area = composite(devices(text, "test1"), "ps1", "vss")
+    ratio, area = composite(devices(text, "test1"), "d1", "vss")
     assert ratio == pytest.approx(8 / 16)
     assert area == pytest.approx(9 * 128)
 
@@ -46,8 +46,8 @@ def test_r0_pair_matches_r1():
     # both sides share their gates at vag, so they read as one network of twice the W/L
     text = replica_netlist.netlist()
     pair = devices(text, "vag")
-    r0 = [device for device in pair if device[0] == "ps0" or device[0].startswith("z")]
-    ratio, area = composite(r0, "ps0", "vss")
+    r0 = [device for device in pair if device[0] == "d0" or device[0].startswith("z")]
+    ratio, area = composite(r0, "d0", "vss")
     assert ratio == pytest.approx(2 * 0.5)
     assert area == pytest.approx(2 * 9 * 128)
 
@@ -58,6 +58,11 @@ def test_triode_part_keeps_the_core_ratio():
     ratio, area = composite(arm, "t1", "vag")
     assert ratio == pytest.approx(6 / 4)
     assert area == pytest.approx(9 * 24)
+
+
+def test_pair_drains_end_in_common_gate_devices():
+    cascodes = devices(replica_netlist.netlist(), "vcas")
+    assert sorted((drain, source) for drain, source, _, _ in cascodes) == [("ps0", "d0"), ("ps1", "d1"), ("vcas", "rb")]
 
 
 def test_extra_argument_is_refused(capsys):
