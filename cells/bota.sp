@@ -84,6 +84,10 @@ xrt0b tail_degeneration0a tail_source0a vss rppd w=5u l=61.7u b=3
 xrt0c vdd tail_degeneration0c vss rppd w=5u l=61.7u b=3
 xrt0d tail_degeneration0c tail_source0c vss rppd w=5u l=61.7u b=3
 xrs0 vdd supply vss rppd w=0.5u l=48.1u b=59 ; 1.5 MOhm, carries the 0.4 uA the end sinks draw beyond the tail
+* While the loops start up, the masters can ask for more than the supply tail gives, and supply
+* then collapses with both gate lines at vss. The NMOS clamp catches supply about 1 V below vdd,
+* and it is 0.5 V short of conducting in operation. Each tail node carries the same clamp.
+xcs0 vdd vdd supply vss sg13_hv_nmos w=2u l=1u ; clamp, off in operation
 xmp0 end_p gate_p source_p0 vdd sg13_hv_pmos w=6u l=1.5u ; 1 to 11 uA, gm/ID 6 at 6 uA; gate area sets the loop pole
 xrp0 supply source_p0 vss rppd w=1u l=28.5u b=3 ; 30 kOhm, headroom for supply at 1.65 V pins
 xmn0 end_n gate_n source_n0 vdd sg13_hv_pmos w=6u l=1.5u
@@ -116,15 +120,19 @@ xrn4 tail4 source_n4 vss rppd w=1u l=28.5u b=3
 xt1 tail1 tail_bias tail_source1 vdd sg13_hv_pmos w=175u l=10u ng=12 ; 11.6 uA, gm/ID 8, L 10 um, area for matching (gmid pmos_tt)
 xrt1 vdd tail_source1 vss rppd w=5u l=61.7u b=3 ; 12.9 kOhm, 0.15 V of degeneration, area for matching
 xrs1 vdd tail1 vss rppd w=0.5u l=48.1u b=59 ; as xrs0
+xcs1 vdd vdd tail1 vss sg13_hv_nmos w=2u l=1u
 xt2 tail2 tail_bias tail_source2 vdd sg13_hv_pmos w=175u l=10u ng=12
 xrt2 vdd tail_source2 vss rppd w=5u l=61.7u b=3
 xrs2 vdd tail2 vss rppd w=0.5u l=48.1u b=59
+xcs2 vdd vdd tail2 vss sg13_hv_nmos w=2u l=1u
 xt3 tail3 tail_bias tail_source3 vdd sg13_hv_pmos w=175u l=10u ng=12
 xrt3 vdd tail_source3 vss rppd w=5u l=61.7u b=3
 xrs3 vdd tail3 vss rppd w=0.5u l=48.1u b=59
+xcs3 vdd vdd tail3 vss sg13_hv_nmos w=2u l=1u
 xt4 tail4 tail_bias tail_source4 vdd sg13_hv_pmos w=175u l=10u ng=12
 xrt4 vdd tail_source4 vss rppd w=5u l=61.7u b=3
 xrs4 vdd tail4 vss rppd w=0.5u l=48.1u b=59
+xcs4 vdd vdd tail4 vss sg13_hv_nmos w=2u l=1u
 
 * SINKS P
 * Every sink is sized at 125 C: 0.26 V of degeneration and 0.25 V of overdrive keep it
