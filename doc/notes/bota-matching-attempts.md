@@ -88,18 +88,23 @@ to 30 kOhm, which raised the loop gain by about two.
 Masters and copy-pair devices at W 6 um, L 1.5 um, which moves the gate-line pole down: 72.0 deg
 at tt, 64.6 deg at slow and 81.4 deg at fast.
 
-## Attempt 6: operating point of mult_ac
+## Attempt 6: operating points at tt and at slow with a 1.4 V common mode
 
 ### What failed
-mult_ac at tt gave no figure: the pseudo-transient operating point stopped with "timestep too
-small" (`signoff sim signoff/pilwatt.toml mult_ac --corner tt`), with the supply-tail units at
-W 173.88 um.
+mult_ac at tt gave no figure with the supply-tail units at W 173.88 um, and after the trim to
+173.76 um transfer at slow with `--at vcm=1.4` gave none at -40 C and 3.0 V
+(`signoff sim signoff/pilwatt.toml transfer --corner slow --samples 0 --at vcm=1.4`). Both
+stopped in the pseudo-transient of the operating point with "timestep too small". The
+operating point itself exists: found from another start, the end device at that point keeps
+0.42 V from source to drain against 0.28 V of saturation voltage.
 
 ### Cause
-Not found. W of 173.76, 174.00, 174.12, 174.24 and 174.36 um all converge on the same deck, and a
-power-up transient of the channel settles. The solve is sensitive to the starting point.
+A power-up transient of the mult_ac deck showed both gate lines at vss and supply at 1.8 V for
+tens of microseconds. The masters can only draw what the supply tail and its resistor give, and
+while the loops start up they ask for more, so supply collapses and the loops come out of a deep
+overload. Small changes of the trim moved the solve into or out of that path.
 
 ### Fix
-The trim value of attempt 4 (173.76 um), which converges in every bench run at every corner
-listed in the BOTA matching note. A bench that misses its operating point after a later change
-at this cell should be read with this case in mind.
+A diode-connected NMOS from vdd on supply and on every tail node, which catches the node about
+1 V below vdd and is 0.5 V short of conducting in operation (0.16 pA at fast). Both failing
+decks converge with it, the first one at the old trim too.

@@ -21,11 +21,11 @@ are in the note on the BOTA matching attempts.
   resistors return to node supply instead of vdd. Supply is fed by a supply tail (four tail units,
   two strings of two) in parallel with 1.5 MOhm to vdd. The end sinks set the masters' sum, and
   the resistor carries the 0.4 uA they draw beyond the tail, so supply sits 0.5 to 0.6 V below
-  vdd.
+  vdd. A diode-connected NMOS from vdd catches supply during the start-up of the loops.
 - **Copy pairs.** Each output pair (op_i, on_i) is a pair of PMOS devices on gate_p and gate_n,
-  degenerated like the masters, whose resistors meet at node tail_i. Tail_i is fed by one tail unit
-  and a 1.5 MOhm resistor, the same elements as supply at a quarter of the tail area. Tail_i
-  then sits at supply, each pair copies the masters' split exactly, and the pair's sum equals the
+  degenerated like the masters, whose resistors meet at node tail_i. Tail_i is fed by one tail unit,
+  a 1.5 MOhm resistor and a clamp, the same elements as supply at a quarter of the tail area. Tail_i
+  then sits at supply, each pair copies the masters' split, and the pair's sum equals the
   sum of the end sinks. Gate-line mismatch only moves current between the two outputs of a pair,
   which the squarer sees as a small input offset of one cell and the fit as linearity.
 - **Tails.** All tails hang on tail_bias, made by a PMOS diode from two sink fingers. The tail
@@ -51,6 +51,7 @@ so they can take area without loading a signal node.
 | copy sinks | xsp1..4, xsn1..4 | W 56 um, two L 9 um in series, over 43 kOhm | 0.26 V of degeneration and 0.25 V of overdrive at 125 C, 0.55 V with 50 mV of margin; area for matching |
 | end sinks | xsp0, xsn0 | four sink units, W 55.92 um | reach all four pairs; W trimmed like the supply tail |
 | tail line | xtd, xrtd, xsra, xsrb, xrsr | one tail finger at 1 uA from two sink fingers | sets only the level of supply |
+| clamps | xcs0..4 | W 2 um, L 1 um | off by 0.5 V in operation; sources enough to hold supply during start-up |
 
 Each BOTA holds about 31,000 um2 of MOS gate and 40,000 um2 of rppd in these DC devices.
 
@@ -97,22 +98,43 @@ The largest single devices for gain are now the four supply-tail units (0.10 % e
 Schematic, `signoff sim signoff/pilwatt.toml BENCH --corner CORNER --samples 0`, with `--at`
 where given.
 
-| figure | bench and settings | tt | slow | fast | first cut (tt, slow, fast) |
+| figure | bench and settings | tt | slow | fast | first cut |
 |---|---|---|---|---|---|
-| bota_pm, deg | bota_loop | 72.0 | 64.6 | 81.4 | 64.2, 63.6, 64.1 |
-| bota_pm, deg | bota_loop, `--at vcm=1.0` | | 64.3 | | 63.6 at slow |
-| bandwidth, MHz | mult_ac | 9.61 | 10.99 | 7.65 | 8.0, 8.6, 6.90 |
-| supply current, uA (inputs at zero and at full scale) | supply | 326.3, 335.1 | 296.2, 304.2 | 363.0, 372.8 | 330.6 at tt, 367.7 at fast |
-TRANSFER_ROWS
+| bota_pm, deg | bota_loop | 71.9 | 64.5 | 81.3 | 63.6 to 64.2 |
+| bota_pm, deg | bota_loop, `--at vcm=1.0` | | 64.3 | | 63.6 |
+| bota_pm, deg | bota_loop, `--at vcm=1.4` | | 65.5 | | no figure |
+| gain at the corner, 1/V | transfer | 3.217 | 3.243 | 3.195 | |
+| gain over -40, 27, 125 C and 3.0, 3.3, 3.6 V, 1/V | transfer | 3.195 to 3.248 | 3.195 to 3.243 | 3.195 to 3.255 | 3.171 to 3.265 |
+| linearity at the corner, % FS | transfer | 0.83 | 0.49 | 1.67 | 0.69 to 1.76 |
+| gain, 1/V | transfer, `--at vcm=1.0` | | 3.179 to 3.222 | | 3.182 |
+| linearity, % FS | transfer, `--at vcm=1.0` | | 0.46 | | 0.54 |
+| gain, 1/V | transfer, `--at vcm=1.4` | | 3.209 to 3.267 | | 3.281 |
+| linearity, % FS | transfer, `--at vcm=1.4` | | 0.57 | | 1.18 |
+| bandwidth, MHz | mult_ac | 9.61 | 10.99 | 7.65 | 8.0 at tt, 6.90 at fast |
+| supply current, uA (inputs at zero, at full scale) | supply | 326.3, 335.1 | 296.2, 304.2 | 363.0, 372.8 | 330.6 at tt, 367.7 at fast |
 
 BOTA supply current, read at the BOTA X supply pin on the operating point: 68.75 uA in the first
 cut and 70.91 uA now at tt (+2.2 uA). The 5 uA of the bias input comes from the reference and is
 not in these figures.
 
-bota_loop at slow with a 1.4 V input common mode gives no figure, because its operating-point
-method fails on the first cut too. That case is judged by transfer at slow with `--at vcm=1.4`.
-At that point the end device keeps 0.42 V from source to drain against 0.28 V of saturation
-voltage (0.45 V and 0.28 V in the first cut).
+The transfer rows at a common mode of 1.0 and 1.4 V also run the nine temperature and supply
+points of the gain row. bota_loop at slow with a 1.4 V common mode gave no figure on the first
+cut, because its operating-point method fails there. With this cell it gives 65.5 deg, and
+transfer at slow with `--at vcm=1.4` judges the same case. At the top of that grid the end
+device keeps 0.42 V from source to drain against 0.28 V of saturation voltage (0.45 V and 0.28 V
+in the first cut).
+
+The sinks at the hot corners, read on the operating point with both inputs at +0.5 V, where
+the lowest squarer input sits (BOTA X, on1):
+
+| corner | lowest input node, V | degeneration, V | overdrive of the lower device, V | degeneration + overdrive + 50 mV, V |
+|---|---|---|---|---|
+| fast (ff, 3.6 V, 125 C) | 0.724 | 0.260 | 0.239 | 0.549 |
+| ff, 3.0 V, 125 C | 0.721 | 0.260 | 0.239 | 0.549 |
+| ss, 3.0 V, 125 C | 0.788 | 0.260 | 0.223 | 0.533 |
+| tt, 3.3 V, 125 C | 0.757 | 0.260 | 0.231 | 0.541 |
+
+The upper device of each sink leaves saturation at 0.53 V on the input node at fast.
 
 ## Offset with mismatch samples
 
