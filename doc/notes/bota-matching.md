@@ -138,4 +138,14 @@ The upper device of each sink leaves saturation at 0.53 V on the input node at f
 
 ## Offset with mismatch samples
 
-Not run yet.
+`signoff sim signoff/pilwatt.toml offset --corner tt --samples 30 -j 2 --out build/mc` on the
+schematic, with every other block still the first cut:
+
+| run | first cut | this revision |
+|---|---|---|
+| contributor run of the whole channel (`python3 tools/contributors.py offset -j 2`), one sigma | 2.06 % FS | 1.98 % FS |
+| offset bench, 30 samples at tt, sigma | 2.45 % FS | 1.89 % FS |
+| offset bench, 30 samples at tt, mean +- 3 sigma | | -6.32 to +5.03 % FS |
+
+The row stays unmet, because the conveyor (1.71 % FS), the filter (0.54 %), the reference
+(0.43 %) and the squarer pairs (0.33 % a cell) now carry nearly all of the offset.
