@@ -22,8 +22,9 @@ gain per nA of standing current into the core. An error of the end device or the
 reaches all four copies of its line, so it counts four times. The end device carries the signal,
 so its area loads the gate line, which is the dominant pole of the BOTA loop. Cutting the
 gate-line share from 1.45 % to about 0.25 % by area alone needs about 20 times the gate area at
-the best split between end device and copies, which the loop amplifiers cannot drive within the
-supply budget. This attempt was not simulated further.
+the best split between end device and copies (the shares scaled with the square root of area),
+which the loop amplifiers cannot drive within the supply budget. This estimate was not
+simulated.
 
 ### Fix
 Attempt 2 and later change the output structure so that the gate-line devices no longer set the

@@ -10,7 +10,7 @@ branch was a degenerated copy of the end device over its own NMOS sink.
 A standing-current error that a line gives to all four of its outputs cancels in the offset, but
 it changes the common-mode current that each BOTA feeds into the squarer inputs. That current
 moves vag, and at the grid corners the output then moves with the sign of Vx Vy, which reads as
-gain. The contributor run puts this at about 0.01 % of gain per nA. In the first cut the end
+gain. The contributor run puts this at about 0.01 to 0.02 % of gain per nA from each BOTA. In the first cut the end
 device and the end sink of each line reach all four outputs, and the end device is on the gate
 line, whose capacitance is the dominant pole of the loop, so its area cannot grow. The attempts
 are in the note on the BOTA matching attempts.
@@ -46,7 +46,7 @@ so they can take area without loading a signal node.
 |---|---|---|---|
 | masters, copy-pair devices | xmp0..4, xmn0..4 | W 6 um, L 1.5 um over 30 kOhm | gm/ID 6 at 6 uA; gate area sets the loop pole for 64 deg at slow; degeneration limited by supply headroom at 1.65 V pins |
 | supply tail | xtma..d | four tail units, W 173.76 um, L 10 um, 2 x 12.9 kOhm a string | reaches all four pairs; W trimmed for 20 to 40 nA into the core |
-| tails | xt1..4 | W 175 um, L 10 um, 12 fingers, over 12.9 kOhm | gm/ID 8 (gmid pmos_tt), 0.15 V of degeneration, 0.35 V from tail to vdd at tt; area for matching |
+| tails | xt1..4 | W 175 um, L 10 um, 12 fingers, over 12.9 kOhm | gm/ID 8 (gmid pmos_tt), 0.15 V of degeneration, 0.41 V across the device at tt and 0.35 V at fast; area for matching |
 | supply and tail resistors | xrs0..4 | 1.5 MOhm | master mismatch reaches the pair sums through them as V_th / 2R |
 | copy sinks | xsp1..4, xsn1..4 | W 56 um, two L 9 um in series, over 43 kOhm | 0.26 V of degeneration and 0.25 V of overdrive at 125 C, 0.55 V with 50 mV of margin; area for matching |
 | end sinks | xsp0, xsn0 | four sink units, W 55.92 um | reach all four pairs; W trimmed like the supply tail |
@@ -96,7 +96,8 @@ The largest single devices for gain are now the four supply-tail units (0.10 % e
 ## Figures at the corners
 
 Schematic, `signoff sim signoff/pilwatt.toml BENCH --corner CORNER --samples 0`, with `--at`
-where given.
+where given. The first-cut figures come from the clean-clone run in the Results section of the
+project overview and from the record of the crossing runs.
 
 | figure | bench and settings | tt | slow | fast | first cut |
 |---|---|---|---|---|---|
