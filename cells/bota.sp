@@ -10,7 +10,7 @@ xrref ibias_source vss vss rppd w=2.333u l=56u b=7 ; 50 kOhm, sink resistor time
 xsra tail_bias ibias ref_stack vss sg13_hv_nmos w=9.34u l=9u ng=2 ; two sink fingers, 1 uA; sets only the supply node level
 xsrb ref_stack ibias ref_source vss sg13_hv_nmos w=9.34u l=9u ng=2
 xrsr ref_source vss vss rppd w=1u l=48u b=19 ; 250 kOhm
-xtd tail_bias tail_bias tail_bias_source vdd sg13_hv_pmos w=14.78u l=10u ; W trimmed for 0.55 V across R_s at tt
+xtd tail_bias tail_bias tail_bias_source vdd sg13_hv_pmos w=14.78u l=10u ; W trimmed for supply 0.55 V below vdd at tt
 xrtd vdd tail_bias_source vss rppd w=1u l=48u b=11 ; 150 kOhm
 xtf fold_bias tail_bias fold_bias_source vdd sg13_hv_pmos w=14.78u l=10u ; 1 uA for the loop amplifier bias
 xrtf vdd fold_bias_source vss rppd w=1u l=48u b=11
