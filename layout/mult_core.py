@@ -17,10 +17,19 @@ from rules import RuleError, read_layer_map
 PAIR = dict(w=8.0, l=8.0, fingers=1, series=2, parallel=1)  # M1, M2: two 8/8 in series, 128 um2 a side for offset
 TRIODE = dict(w=6.0, l=4.0, fingers=1, units=2)  # M3, M4: 6/4, half in each row
 RP = dict(w=1.0, l=23.0, series=2)  # R_p: 46 squares, about 12 kOhm, 60 % of R
-CCI_P = dict(w=8.0, l=2.0, fingers=1, units=2)  # conveyor input diodes and half-scale copies: 8/2, half in each row
-CCI_RP = dict(w=1.0, l=28.75, series=4)  # their degeneration: 115 squares, about 30 kOhm
-CCI_N = dict(w=24.0, l=6.0, fingers=2, units=2)  # output sink pair: 24/6, half in each row
-CCI_RN = dict(w=1.0, l=19.325, series=2)  # sink degeneration: 38.65 squares, about 10 kOhm
+
+# The conveyor's groups give the drawn unit and each device's unit count, because one group
+# holds devices of several widths.
+COPY = dict(w=8.0, l=8.0, fingers=1, units=1)  # one squarer side, xkn1a over xkn1b
+SOURCE = dict(w=10.0, l=8.0, fingers=1, units=dict(mk1=6, mk2=6, mkd=2, mkb=1))  # 60/8, 60/8, 20/8, 10/8
+CASCODE = dict(w=5.0, l=1.0, fingers=1, units=dict(cg1=4, cg2=4, cgb=2))  # 20/1, 20/1, 10/1
+ZERO = dict(w=8.0, l=8.0, fingers=1, units=dict(zd=2, z1=2, z2=2, z3=2))  # 16/8 each
+BRANCH = dict(w=6.0, l=3.0, fingers=1, units=dict(m1a=2, m1b=2, m3=2, m2=2, m2c=2))  # 12/3 each
+BRANCH_R = dict(w=2.0, l=38.5, series=dict(r1a=8, r1b=8, r3=8, r2=6, r2c=6))  # 308 um and 231 um
+ZERO_R = dict(w=1.0, l=30.75, series=dict(rzd=20, rz1=20, rz2=20, rz3=20))  # 615 um
+SOURCE_R = dict(w=2.0, l=29.5, series=dict(rk1=12, rk2=12))  # 354 um
+BIAS_R = dict(w=1.0, l=29.5, series=dict(rkd=18, rkb=36))  # 531 um and 1062 um
+CASCODE_R = dict(w=0.5, l=29.5, series=dict(rb=30))  # 885 um
 
 # DRAWING RULES
 GRID = 0.005
@@ -37,6 +46,7 @@ TRACK_MARGIN = 0.62
 TRACK_END = 0.16
 CHANNEL_MIN = 1.0
 JUMPER_GAP = 0.3
+QUIET_GAP = 1.0  # free space beside a quiet net's track and jumper
 SUPPLY_JUMPER = 1.0
 VIA = 0.19
 VIA_END = 0.06
@@ -47,7 +57,9 @@ CONTACT_PITCH = 0.36
 LAYER = dict.fromkeys([
     "Activ", "GatPoly", "Cont", "nBuLay", "NWell", "pSD", "ThickGateOx", "Substrate", "PolyRes",
     "Metal1", "Via1", "Metal2", "Via2", "Metal3", "Metal1.pin", "Metal3.pin"])
-PORTS = ["vdd", "vss", "a1", "a2", "b1", "b2", "c1", "c2", "d1", "d2", "vg", "vag", "out"]
+# The mirror nodes set the product bandwidth, so their wiring is kept apart from other nets.
+QUIET = ("xcci.dn1", "xcci.dn2")
+PORTS = ["vdd", "vss", "a1", "a2", "b1", "b2", "c1", "c2", "d1", "d2", "vg", "vag", "ibias", "out"]
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build" / "gds"
@@ -61,7 +73,8 @@ def snap(value):
 # DEVICE LIBRARY
 def mos_variant(kind, size):
     # one parallel unit; the schematic device is the sum of its units
-    width = round(size["w"] / size.get("units", size.get("parallel", 1)), 6)
+    count = size.get("units", size.get("parallel", 1))
+    width = round(size["w"] / count if isinstance(count, int) else size["w"], 6)
     finger = width / size["fingers"]
     if abs(finger * 100 - round(finger * 100)) > 1e-6 or finger < 0.3:
         raise SystemExit(f"{kind} finger of {finger} um is no multiple of 10 nm at or above 0.3 um")
@@ -98,10 +111,15 @@ def measure(cell, kind):
     return device
 
 
+MOS = dict(pair=("nmos", PAIR), triode=("nmos", TRIODE), copy=("nmos", COPY), source=("pmos", SOURCE),
+           cascode=("nmos", CASCODE), zero=("nmos", ZERO), branch=("pmos", BRANCH))
+RES = dict(rp=RP, branch_r=BRANCH_R, zero_r=ZERO_R, source_r=SOURCE_R, bias_r=BIAS_R, cascode_r=CASCODE_R)
+
+
 def device_library():
-    sizes = [("nmos", PAIR), ("nmos", TRIODE), ("pmos", CCI_P), ("nmos", CCI_N)]
-    variants = {name: (pcell, params) for name, pcell, params in (mos_variant(k, s) for k, s in sizes)}
-    variants.update({name: (pcell, params) for name, pcell, params in (res_variant(s) for s in (RP, CCI_RP, CCI_RN))})
+    chosen = {key: ("mos", kind, mos_variant(kind, size)) for key, (kind, size) in MOS.items()}
+    chosen.update({key: ("res", "res", res_variant(size)) for key, size in RES.items()})
+    variants = {name: (pcell, params) for _, _, (name, pcell, params) in chosen.values()}
     spec = [{"name": name, "pcell": pcell, "params": params} for name, (pcell, params) in sorted(variants.items())]
     BUILD.mkdir(parents=True, exist_ok=True)
     spec_path = BUILD / "mult_core_devices.json"
@@ -121,11 +139,7 @@ def device_library():
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit("the device library could not be built")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(gds_path)).cells}
-    return {key: measure(cells[variant[0]], kind) for key, kind, variant in (
-        ("pair", "nmos", mos_variant("nmos", PAIR)), ("triode", "nmos", mos_variant("nmos", TRIODE)),
-        ("ccip", "pmos", mos_variant("pmos", CCI_P)), ("ccin", "nmos", mos_variant("nmos", CCI_N)),
-        ("rp", "res", res_variant(RP)), ("ccirp", "res", res_variant(CCI_RP)),
-        ("ccirn", "res", res_variant(CCI_RN)))}
+    return {key: measure(cells[variant[0]], kind) for key, (_, kind, variant) in chosen.items()}
 
 
 # DEVICES OF THE CORE
@@ -141,34 +155,68 @@ def mos_units(device, nets, count):
 
 
 def chain_units(device, start, end, prefix, series):
-    # Strips next to each other in a row share a head, and the node that crosses to the
-    # other row sits on the inner side.
+    # Half the strips go in each row. Strips next to each other in the chain share a side, and
+    # the node that crosses to the other row sits on the inner side of both rows.
+    if series % 2:
+        raise SystemExit(f"{prefix}: {series} strips do not split over two rows")
     nodes = [start] + [f"{prefix}.{k}" for k in range(1, series)] + [end]
-    units, entry = [], "outer"
+    half = series // 2
+    units = []
     for k in range(series):
-        if k == series // 2:
-            entry = "inner"
-        exit_side = "inner" if entry == "outer" else "outer"
+        if k < half:
+            exit_side = "inner" if (half - 1 - k) % 2 == 0 else "outer"
+            entry = "outer" if exit_side == "inner" else "inner"
+        else:
+            entry = "inner" if (k - half) % 2 == 0 else "outer"
+            exit_side = "outer" if entry == "inner" else "inner"
         units.append(Unit(device, {entry: nodes[k], exit_side: nodes[k + 1]}))
-        entry = exit_side
     return units
 
 
-def rows_of(pattern, devices):
-    # Row 2 is row 1 mirrored, so each device has its centroid at the centre of the array.
-    count = len(devices[pattern[0]])
-    if count % 2 or any(len(devices[name]) != count for name in pattern):
-        raise SystemExit(f"{' '.join(pattern)}: unit counts must be equal and even")
-    first = [devices[name][k] for k in range(count // 2) for name in pattern]
-    second = [devices[name][k] for k in range(count // 2, count) for name in pattern]
+def interleave(pattern, counts):
+    # first row of a resistor group: the pattern over and over until half of every resistor's
+    # strips are placed
+    left = {name: counts[name] // 2 for name in pattern}
+    order = []
+    while any(left.values()):
+        for name in pattern:
+            if left[name]:
+                order.append(name)
+                left[name] -= 1
+    return order
+
+
+def arrange(order, devices, absent=()):
+    # Row 2 is row 1 mirrored, so each device has its centroid at the centre of the group. A name
+    # in absent has a unit in row 1 only and leaves a dummy in row 2.
+    left = {name: list(units) for name, units in devices.items()}
+    first = [left[name].pop(0) for name in order]
+    second = [None if name in absent else left[name].pop(0) for name in order]
+    spare = [name for name, units in left.items() if units]
+    if spare:
+        raise SystemExit(f"{' '.join(order)}: units of {' '.join(spare)} are left over")
     return [first, second[::-1]]
 
 
 def group(name, kind, device, rows):
     supply = "vdd" if kind == "pmos" else "vss"
     nets = {"outer": "vss", "inner": "vss"} if kind == "res" else {"s": supply, "d": supply, "g": supply}
-    rows = [[Unit(device, nets, True)] + row + [Unit(device, nets, True)] for row in rows]
+    rows = [[Unit(device, nets, True)] + [unit or Unit(device, nets, True) for unit in row] + [Unit(device, nets, True)]
+            for row in rows]
     return dict(name=name, kind=kind, device=device, rows=rows)
+
+
+def mos_group(name, devices, key, nets, order, absent=()):
+    kind, size = MOS[key]
+    units = {part: mos_units(devices[key], nets[part], size["units"][part]) for part in size["units"]}
+    return group(name, kind, devices[key], arrange(order, units, absent))
+
+
+def res_group(name, devices, key, ends, pattern):
+    size = RES[key]
+    units = {part: chain_units(devices[key], *ends[part], f"xcci.{part}", size["series"][part])
+             for part in size["series"]}
+    return group(name, "res", devices[key], arrange(interleave(pattern, size["series"]), units))
 
 
 def core(devices):
@@ -185,41 +233,65 @@ def core(devices):
                 lower = "vss" if level == PAIR["series"] - 1 else f"x{x}.s{side}.{level + 1}"
                 units[f"{x}{side}"] += mos_units(devices["pair"], {"d": upper, "s": lower, "g": f"{x}{side}"},
                                                  PAIR["parallel"])
-    pairs = group("pairs", "nmos", devices["pair"], rows_of([f"{x}{s}" for x in order for s in (1, 2)], units))
+    pairs = group("pairs", "nmos", devices["pair"], arrange([f"{x}{side}" for x in order for side in (1, 2)], units))
 
     # triode devices and R_p
-    units = {}
+    names = [f"{x}{side}" for x in order for side in (1, 2)]
+    triode_units, rp_units = {}, {}
     for x in order:
         for side in (1, 2):
-            units[f"{x}m{side}"] = mos_units(devices["triode"], {"d": f"x{x}.t{side}", "g": "vg", "s": "vag"},
-                                             TRIODE["units"])
-            units[f"{x}r{side}"] = chain_units(devices["rp"], f"{x}{side}", f"x{x}.t{side}", f"x{x}.rp{side}",
-                                               RP["series"])
-    triodes = group("triodes", "nmos", devices["triode"],
-                    rows_of([f"{x}m{s}" for x in order for s in (1, 2)], units))
-    rp = group("rp", "res", devices["rp"], rows_of([f"{x}r{s}" for x in order for s in (1, 2)], units))
+            triode_units[f"{x}{side}"] = mos_units(devices["triode"], {"d": f"x{x}.t{side}", "g": "vg", "s": "vag"},
+                                                   TRIODE["units"])
+            rp_units[f"{x}{side}"] = chain_units(devices["rp"], f"{x}{side}", f"x{x}.t{side}", f"x{x}.rp{side}",
+                                                 RP["series"])
+    triodes = group("triodes", "nmos", devices["triode"], arrange(names * (TRIODE["units"] // 2), triode_units))
+    rp = group("rp", "res", devices["rp"], arrange(interleave(names, dict.fromkeys(names, RP["series"])), rp_units))
 
-    # conveyor mirrors and their degeneration
-    mirror = {"1a": ("sum", "sum"), "2a": ("diff", "diff"), "3": ("out", "sum"), "4": ("xcci.nd", "diff"),
-              "2b": ("diff", "diff"), "1b": ("sum", "sum")}
-    units = {}
-    for name, (d, g) in mirror.items():
-        units[f"m{name}"] = mos_units(devices["ccip"], {"d": d, "g": g, "s": f"xcci.s{name}"}, CCI_P["units"])
-        units[f"r{name}"] = chain_units(devices["ccirp"], "vdd", f"xcci.s{name}", f"xcci.r{name}", CCI_RP["series"])
-    mirrors = group("mirrors", "pmos", devices["ccip"], rows_of([f"m{name}" for name in mirror], units))
-    degeneration = group("degeneration", "res", devices["ccirp"], rows_of([f"r{name}" for name in mirror], units))
+    # conveyor devices, as in cells/cci.sp
+    nets = dict(
+        kn1a=dict(d="xcci.kd", g="vag", s="xcci.kn1"), kn1b=dict(d="xcci.kn1", g="vag", s="vss"),
+        mkd=dict(d="xcci.kd", g="xcci.kd", s="xcci.skd"), mk1=dict(d="sum", g="xcci.kd", s="xcci.sk1"),
+        mk2=dict(d="diff", g="xcci.kd", s="xcci.sk2"), mkb=dict(d="xcci.vcas", g="xcci.kd", s="xcci.skb"),
+        cgb=dict(d="xcci.vcas", g="xcci.vcas", s="xcci.rb"), cg1=dict(d="xcci.dn1", g="xcci.vcas", s="sum"),
+        cg2=dict(d="xcci.dn2", g="xcci.vcas", s="diff"),
+        m2=dict(d="xcci.dn2", g="xcci.dn2", s="xcci.s2"), m2c=dict(d="xcci.dn1", g="xcci.dn2", s="xcci.s2c"),
+        zd=dict(d="ibias", g="ibias", s="xcci.zd"), z1=dict(d="xcci.dn1", g="ibias", s="xcci.zs1"),
+        z2=dict(d="xcci.dn1", g="ibias", s="xcci.zs2"), z3=dict(d="xcci.dn1", g="ibias", s="xcci.zs3"),
+        m1a=dict(d="xcci.dn1", g="xcci.dn1", s="xcci.s1a"), m1b=dict(d="xcci.dn1", g="xcci.dn1", s="xcci.s1b"),
+        m3=dict(d="out", g="xcci.dn1", s="xcci.s3"))
+    ends = dict(
+        rkd=("vdd", "xcci.skd"), rk1=("vdd", "xcci.sk1"), rk2=("vdd", "xcci.sk2"), rkb=("vdd", "xcci.skb"),
+        rb=("xcci.rb", "vss"), r2=("vdd", "xcci.s2"), r2c=("vdd", "xcci.s2c"),
+        rzd=("xcci.zd", "vss"), rz1=("xcci.zs1", "vss"), rz2=("xcci.zs2", "vss"), rz3=("xcci.zs3", "vss"),
+        r1a=("vdd", "xcci.s1a"), r1b=("vdd", "xcci.s1b"), r3=("vdd", "xcci.s3"))
 
-    # output sink
-    units = {
-        "m5": mos_units(devices["ccin"], {"d": "xcci.nd", "g": "xcci.nd", "s": "xcci.s5"}, CCI_N["units"]),
-        "m6": mos_units(devices["ccin"], {"d": "out", "g": "xcci.nd", "s": "xcci.s6"}, CCI_N["units"]),
-        "r5": chain_units(devices["ccirn"], "xcci.s5", "vss", "xcci.r5", CCI_RN["series"]),
-        "r6": chain_units(devices["ccirn"], "xcci.s6", "vss", "xcci.r6", CCI_RN["series"]),
-    }
-    sink = group("sink", "nmos", devices["ccin"], rows_of(["m5", "m6"], units))
-    sink_res = group("sink_res", "res", devices["ccirn"], rows_of(["r5", "r6"], units))
+    # standing-current sources: xmk1 against xmk2, xmkd and xmkb between them
+    units = {"kn1": mos_units(devices["copy"], nets["kn1a"], COPY["units"])
+             + mos_units(devices["copy"], nets["kn1b"], COPY["units"])}
+    copy = group("copy", "nmos", devices["copy"], arrange(["kn1"], units))
+    sources = mos_group("sources", devices, "source", nets,
+                        ["mk1", "mk2", "mkd", "mk1", "mk2", "mkb", "mk1", "mk2"], absent=("mkb",))
 
-    return [[pairs], [triodes, rp], [mirrors, sink], [degeneration, sink_res]]
+    # common-gate inputs, symmetric about their bias device
+    cascode = mos_group("cascode", devices, "cascode", nets, ["cg1", "cg2", "cgb", "cg2", "cg1"])
+
+    # zero-level mirror
+    zero = mos_group("zero", devices, "zero", nets, ["z1", "z2", "zd", "z3"])
+
+    # A and B branch with xm3 between the diode units, C and D branch outside them
+    branch = mos_group("branch", devices, "branch", nets, ["m2", "m1a", "m3", "m1b", "m2c"])
+
+    # degeneration
+    branch_r = res_group("branch_r", devices, "branch_r", ends, ["r2", "r1a", "r3", "r1b", "r2c"])
+    zero_r = res_group("zero_r", devices, "zero_r", ends, ["rz1", "rz2", "rzd", "rz3"])
+    source_r = res_group("source_r", devices, "source_r", ends, ["rk1", "rk2"])
+    bias_r = res_group("bias_r", devices, "bias_r", ends, ["rkb", "rkd", "rkb"])
+    cascode_r = res_group("cascode_r", devices, "cascode_r", ends, ["rb"])
+
+    # The A and B and the C and D branches sit next to the common-gate drains, which keeps the
+    # mirror nodes dn1 and dn2 short; the squarer drains sum and diff may run long.
+    return [[pairs], [triodes, rp], [copy, sources], [zero, cascode, branch], [zero_r, branch_r],
+            [bias_r, source_r, cascode_r]]
 
 
 # LAYOUT
@@ -336,12 +408,15 @@ class Core:
         for key, channel in self.channels.items():
             for net, x in channel.pins:
                 nets.setdefault(net, {}).setdefault(key, []).append(x)
-        pmos = [(b, g) for b, band in enumerate(self.bands) for g in band if g["kind"] == "pmos"]
-        if len(pmos) != 1:
-            raise SystemExit("the supply jumper serves exactly one PMOS group")
-        self.well_tie = pmos[0]
+        # one supply jumper lands on the well tie of every PMOS group
+        self.well_ties = [(b, g) for b, band in enumerate(self.bands) for g in band if g["kind"] == "pmos"]
+        if not self.well_ties:
+            raise SystemExit("the supply jumper has no PMOS group to land on")
         self.jumpers = {}
         taken = []
+
+        def gap(net, other):
+            return QUIET_GAP if net in QUIET or other in QUIET else JUMPER_GAP
 
         def reach(net):
             return max(self.channels[k].index for k in nets[net]) - min(self.channels[k].index for k in nets[net])
@@ -351,10 +426,11 @@ class Core:
             xs = sorted(x for k in nets[net] for x in nets[net][k])
             width, low_x, high_x = TRACK, 1.0, self.width - 1.0
             if net == "vdd":
-                b, g = self.well_tie
-                indices.append(self.stack.index(("tie", b)))
-                width, low_x, high_x = SUPPLY_JUMPER, g["x"] + 1.0, g["x1"] - 1.0
-                target = (g["x"] + g["x1"]) / 2
+                indices += [self.stack.index(("tie", b)) for b, _ in self.well_ties]
+                width = SUPPLY_JUMPER
+                low_x = max(g["x"] for _, g in self.well_ties) + 1.0
+                high_x = min(g["x1"] for _, g in self.well_ties) - 1.0
+                target = (low_x + high_x) / 2
             elif len(nets[net]) < 2:
                 continue
             else:
@@ -366,13 +442,13 @@ class Core:
                     continue
                 if any(abs(x - p) < 0.45 + width / 2 for p in xs):
                     continue
-                if any(lo <= high and low <= hi and abs(x - px) < (width + pw) / 2 + JUMPER_GAP
-                       for px, lo, hi, pw in taken):
+                if any(lo <= high and low <= hi and abs(x - px) < (width + pw) / 2 + gap(net, other)
+                       for px, lo, hi, pw, other in taken):
                     continue
                 break
             else:
                 raise SystemExit(f"no free jumper column for {net}")
-            taken.append((x, low, high, width))
+            taken.append((x, low, high, width, net))
             self.jumpers[net] = (x, width)
 
     def assign_tracks(self):
@@ -383,19 +459,37 @@ class Core:
             for net in spans:
                 if net in self.jumpers:
                     spans[net].append(self.jumpers[net][0])
-            ends = []
-            for left, right, net in sorted((min(xs) - TRACK_END, max(xs) + TRACK_END, net) for net, xs in spans.items()):
-                right = max(right, left + 0.8)  # Metal2 area
-                for t, end in enumerate(ends):
-                    if end + JUMPER_GAP <= left:
-                        ends[t] = right
-                        break
+            ends = {net: (min(xs) - TRACK_END, max(max(xs) + TRACK_END, min(xs) - TRACK_END + 0.8))  # Metal2 area
+                    for net, xs in spans.items()}
+            busy = []
+
+            def free(t, left, right):
+                return t >= len(busy) or all(r + JUMPER_GAP <= left or right + JUMPER_GAP <= l for l, r in busy[t])
+
+            def take(t, left, right):
+                while len(busy) <= t:
+                    busy.append([])
+                busy[t].append((left, right))
+
+            # A quiet net keeps the tracks on either side empty along its run, because side
+            # coupling is most of a Metal2 track's capacitance.
+            for net in sorted(ends, key=lambda n: (n not in QUIET, ends[n][0], n)):
+                left, right = ends[net]
+                t = 0
+                if net in QUIET:
+                    wide = (left - QUIET_GAP, right + QUIET_GAP)
+                    while not all(free(k, *wide) for k in (t - 1, t, t + 1) if k >= 0):
+                        t += 1
+                    for k in (t - 1, t + 1):
+                        if k >= 0:
+                            take(k, *wide)
                 else:
-                    t = len(ends)
-                    ends.append(right)
+                    while not free(t, left, right):
+                        t += 1
+                take(t, left, right)
                 channel.tracks[net] = t
                 channel.spans[net] = (left, right)
-            channel.count = len(ends)
+            channel.count = max((t + 1 for t in channel.tracks.values()), default=0)
 
     def row_height(self, b):
         return snap(max(g["device"]["top"] - g["device"]["bottom"] for g in self.bands[b]))
@@ -504,15 +598,16 @@ class Core:
                     self.rect("Via2", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
                     rails.setdefault(net, []).append(y)
 
-        # the supply jumper lands on the well tie through a Via1, Metal2 and Via2 stack
+        # the supply jumper lands on each well tie through a Via1, Metal2 and Via2 stack
         x, width = self.jumpers["vdd"]
-        low, high = self.spans[self.stack.index(("tie", self.well_tie[0]))]
-        y = (low + high) / 2
-        for dx in (-0.205, 0.205):
-            for layer in ("Via1", "Via2"):
-                self.rect(layer, x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
-        self.rect("Metal2", x - 0.45, y - 0.3, x + 0.45, y + 0.3)
-        rails["vdd"].append(y)
+        for b, _ in self.well_ties:
+            low, high = self.spans[self.stack.index(("tie", b))]
+            y = (low + high) / 2
+            for dx in (-0.205, 0.205):
+                for layer in ("Via1", "Via2"):
+                    self.rect(layer, x + dx - VIA / 2, y - VIA / 2, x + dx + VIA / 2, y + VIA / 2)
+            self.rect("Metal2", x - 0.45, y - 0.3, x + 0.45, y + 0.3)
+            rails["vdd"].append(y)
 
         self.rails = {}
         for net, ys in rails.items():
