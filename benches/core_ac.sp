@@ -33,8 +33,32 @@ xdv2 dvs vag 0 0 sg13_hv_nmos w=10u l=8u
 * error current is bounded and vg clamped, so the pseudo-transient cannot run away.
 fpush 0 t1 vrs {it_ratio}
 fpull t2 0 vrs {it_ratio}
-xr1 t1 t2 vg vag s1 0 squarer
-xr0 z1 z2 vg vag s0 0 squarer
+
+* REPLICA PAIR
+* R1 and R0 are the squarer cell's devices written out with kit devices, because a squarer
+* instance beside the core would have the row judged on a schematic cell.
+xr1m1a s1 t1 r1a 0 sg13_hv_nmos w=8u l=8u ; M1 of the squarer, two 8/8 in series
+xr1m1b r1a t1 0 0 sg13_hv_nmos w=8u l=8u
+xr1m2a s1 t2 r1b 0 sg13_hv_nmos w=8u l=8u ; M2
+xr1m2b r1b t2 0 0 sg13_hv_nmos w=8u l=8u
+xr1p1a t1 r1p1 0 rppd w=1u l=23u ; R_p, two 23 um strips
+xr1p1b r1p1 r1t1 0 rppd w=1u l=23u
+xr1p2a t2 r1p2 0 rppd w=1u l=23u
+xr1p2b r1p2 r1t2 0 rppd w=1u l=23u
+xr1m3 r1t1 vg vag 0 sg13_hv_nmos w=6u l=4u ; triode part M3, M4
+xr1m4 r1t2 vg vag 0 sg13_hv_nmos w=6u l=4u
+xr0m1a s0 z1 r0a 0 sg13_hv_nmos w=8u l=8u ; R0 as R1
+xr0m1b r0a z1 0 0 sg13_hv_nmos w=8u l=8u
+xr0m2a s0 z2 r0b 0 sg13_hv_nmos w=8u l=8u
+xr0m2b r0b z2 0 0 sg13_hv_nmos w=8u l=8u
+xr0p1a z1 r0p1 0 rppd w=1u l=23u
+xr0p1b r0p1 r0t1 0 rppd w=1u l=23u
+xr0p2a z2 r0p2 0 rppd w=1u l=23u
+xr0p2b r0p2 r0t2 0 rppd w=1u l=23u
+xr0m3 r0t1 vg vag 0 sg13_hv_nmos w=6u l=4u
+xr0m4 r0t2 vg vag 0 sg13_hv_nmos w=6u l=4u
+
+* SERVO
 vs1 drain s1 0
 vs0 drain s0 0
 vdrain drain 0 1.0
@@ -90,8 +114,10 @@ vprobe out vt 0
 vzero vt 0 1.05
 
 .control
-* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient settles it
-optran 1 1 1 0.5u 3m 1m
+* Newton goes first, then gmin and source stepping, and a 3 ms pseudo-transient last. Newton alone
+* misses the operating point at the cold corner, and gmin stepping without a Newton start took over
+* four minutes on the extracted core at tt.
+optran 0 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
 op
