@@ -99,32 +99,43 @@ The multiplier core (four squarers and the current conveyor) is drawn by layout/
 with gdstk. The script has KLayout draw the kit's PCells (nmosHV, pmosHV, rppd) into a device
 library, places them in common-centroid arrays and wires them on Metal1 to Metal3. Every width,
 length, finger count, unit count and strip count sits in one block at the top of the script,
-and the arrays follow from it:
+and the arrays follow from it. Each array has two rows, the second the mirror of the first:
 
-- The squarer pairs form one array in two rows, A C B D over D B C A, with the series halves of
-  M1 and M2 split over the rows and the two sides of each squarer next to each other.
+- The squarer pairs form one array, A C B D over D B C A, with the series halves of M1 and M2
+  split over the rows and the two sides of each squarer next to each other.
 - The triode devices and the R_p strips follow the same order in a second array.
-- The conveyor's diodes and half-scale copies, with their degeneration strips below them, form
-  one common-centroid group, and the output sink pair and its strips another.
+- The conveyor's standing-current sources alternate xmk1 and xmk2 in 10/8 um units, with xmkd and
+  xmkb between them. The copy of one squarer side (xkn1a over xkn1b) sits beside them.
+- The A and B and the C and D branches share one array, xm2 xm1a xm3 xm1b xm2c, so xm3 lies between
+  the two diode units. It sits next to the common-gate pair (xcg1 and xcg2 symmetric about xcgb),
+  with the zero-level mirror (xzd among xz1 to xz3) on the pair's other side. This keeps the
+  mirror nodes dn1 and dn2 within one band of the layout.
+- Every conveyor resistor is drawn as equal series strips, interleaved in the same way as its
+  devices, and cells/cci.sp carries the same strips.
+- dn1 and dn2 are routed with empty tracks beside them and 1 um of space beside their jumpers,
+  because their wiring sets the product bandwidth.
 - Every row ends in a dummy, a substrate-tie ring runs around the core, and tie strips run
-  between all rows of devices.
+  between all rows of devices. The supply jumper lands on the well tie of both PMOS groups.
 
-Results of `signoff run signoff/mult_core.toml` and `make rules` on the built layout:
+Results of `signoff run signoff/mult_core.toml` (verdict SIGNOFF PASS) and `make rules` on the
+built layout. Capacitances and bandwidths are from the extracted layout.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
-| LVS, Magic and Netgen | match, 61 devices on each side after merging |
-| area | 21089 um2 (103.6 by 203.4 um) |
-| wiring capacitance of the extraction | 981 fF over all nets; on sum 68 fF, diff 62 fF, vg 76 fF (coupling counted on both nets) |
-| planted fault (well tie without its Via1) | caught by LVS |
-| LU.b, own script | worst 8.01 um, at most 20 um |
-| wide-metal space, own script | worst 0.38 um beside the 1 um Metal3 supply line, at least 0.24 um |
-| core bandwidth, extracted | not run, the core_ac bench is not written yet |
+| LVS, Magic and Netgen | match, 282 devices and 14 ports |
+| area | 51819 um2 (152.1 by 340.8 um) |
+| wiring capacitance of the extraction | 3071 fF over all nets; on dn1 52 fF, dn2 29 fF, sum 83 fF, diff 79 fF (coupling counted on both nets) |
+| core bandwidth, core_ac | 6.51 MHz at tt, 6.79 MHz at slow, 5.87 MHz at fast, at least 5 MHz |
+| planted fault (well ties without their Via1) | caught by LVS |
+| LU.b, own script | worst 8.61 um, at most 20 um |
+| wide-metal space, own script | worst 0.32 um beside the 1 um Metal3 supply line, at least 0.24 um |
 
-The layout is plotted in doc/mult_core_layout.png (`make layout-plot`). The channel
-configuration, signoff/pilwatt.toml, does not give the core its layout yet, so the channel
-benches still simulate the core's schematic, which has lost its estimated wire loads.
+The same bench on the schematic gives 7.39 MHz at tt, 7.76 MHz at slow and 6.59 MHz at fast
+(`signoff sim signoff/mult_core.toml core_ac --schematic`). The layout is plotted in doc/mult_core_layout.png
+(`make layout-plot`). The channel configuration, signoff/pilwatt.toml, does not give the core its
+layout yet, so the channel benches still simulate the core's schematic, which has lost its
+estimated wire loads.
 
 ## Using it
 
