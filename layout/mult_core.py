@@ -117,9 +117,9 @@ RES = dict(rp=RP, branch_r=BRANCH_R, zero_r=ZERO_R, source_r=SOURCE_R, bias_r=BI
 
 
 def device_library():
-    chosen = {key: ("mos", kind, mos_variant(kind, size)) for key, (kind, size) in MOS.items()}
-    chosen.update({key: ("res", "res", res_variant(size)) for key, size in RES.items()})
-    variants = {name: (pcell, params) for _, _, (name, pcell, params) in chosen.values()}
+    chosen = {key: (kind, mos_variant(kind, size)) for key, (kind, size) in MOS.items()}
+    chosen.update({key: ("res", res_variant(size)) for key, size in RES.items()})
+    variants = {name: (pcell, params) for _, (name, pcell, params) in chosen.values()}
     spec = [{"name": name, "pcell": pcell, "params": params} for name, (pcell, params) in sorted(variants.items())]
     BUILD.mkdir(parents=True, exist_ok=True)
     spec_path = BUILD / "mult_core_devices.json"
@@ -139,7 +139,7 @@ def device_library():
         sys.stderr.write(run.stdout + run.stderr)
         raise SystemExit("the device library could not be built")
     cells = {cell.name: cell for cell in gdstk.read_gds(str(gds_path)).cells}
-    return {key: measure(cells[variant[0]], kind) for key, (_, kind, variant) in chosen.items()}
+    return {key: measure(cells[variant[0]], kind) for key, (kind, variant) in chosen.items()}
 
 
 # DEVICES OF THE CORE
@@ -190,11 +190,12 @@ def arrange(order, devices, absent=()):
     # Row 2 is row 1 mirrored, so each device has its centroid at the centre of the group. A name
     # in absent has a unit in row 1 only and leaves a dummy in row 2.
     left = {name: list(units) for name, units in devices.items()}
+    needed = {name: order.count(name) * (1 if name in absent else 2) for name in left}
+    wrong = [name for name in left if len(left[name]) != needed[name]]
+    if wrong or set(order) - set(left):
+        raise SystemExit(f"{' '.join(order)}: the order does not use every unit of {' '.join(wrong) or 'its devices'}")
     first = [left[name].pop(0) for name in order]
     second = [None if name in absent else left[name].pop(0) for name in order]
-    spare = [name for name, units in left.items() if units]
-    if spare:
-        raise SystemExit(f"{' '.join(order)}: units of {' '.join(spare)} are left over")
     return [first, second[::-1]]
 
 
