@@ -1,6 +1,6 @@
 pilwatt core_ac: the multiplier core alone, from either input current to the product current
 .option method=gear reltol=1e-4 itl1=1000
-.param it_ratio=0.75 is_ratio=0.164
+.param it_ratio=1.0 is_ratio=0.30
 
 * SUPPLY AND REFERENCE CURRENT
 * I_ref = 1.2 V across a 120 kOhm rppd string, as in the reference, so the bias follows the resistor corner
@@ -71,7 +71,8 @@ bvg vg 0 v = min(max(v(servo), 1.0), {vdd})
 * INPUTS
 * Each input node takes the output pair of both transconductors, Gm = 1/R_D = 10 uS, as a Norton source:
 * two copy and sink drains, about 5 fF and over 10 MOhm each (operating point at tt), and the
-* channel's 25 fF wire estimate between the blocks.
+* channel's 25 fF wire estimate between the blocks. The output resistance acts in the AC runs
+* only, because a DC path to ground would draw the squarers' nodes off vag.
 vx sx 0 dc 0 ac 1
 vy sy 0 dc 0.5 ac 0
 ga1x 0 a1 sx 0 10u
@@ -90,14 +91,14 @@ gd1x d1 0 sx 0 10u
 gd1y 0 d1 sy 0 10u
 gd2x 0 d2 sx 0 10u
 gd2y d2 0 sy 0 10u
-ra1 a1 0 5meg
-ra2 a2 0 5meg
-rb1 b1 0 5meg
-rb2 b2 0 5meg
-rc1 c1 0 5meg
-rc2 c2 0 5meg
-rd1 d1 0 5meg
-rd2 d2 0 5meg
+ra1 a1 0 1t ac=5meg
+ra2 a2 0 1t ac=5meg
+rb1 b1 0 1t ac=5meg
+rb2 b2 0 1t ac=5meg
+rc1 c1 0 1t ac=5meg
+rc2 c2 0 1t ac=5meg
+rd1 d1 0 1t ac=5meg
+rd2 d2 0 1t ac=5meg
 ca1 a1 0 35f
 ca2 a2 0 35f
 cb1 b1 0 35f
