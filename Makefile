@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow
 
 # main job: the power bench at the typical corner
 demo:
@@ -40,6 +40,11 @@ replica:
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings:
 	$(PYTHON) tools/crossings.py -j 4
+
+# gain with 30 mismatch samples at slow, about 30 CPU minutes, recorded with its commit
+gain-mismatch-slow: layout
+	$(PYTHON) tools/record_run.py doc/gain_mismatch_slow.md "Gain under mismatch at slow" -- \
+		signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 4 --out build/gain-mismatch-slow
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:

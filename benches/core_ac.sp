@@ -45,8 +45,10 @@ xr1p1a t1 r1p1 0 rppd w=1u l=23u ; R_p, two 23 um strips
 xr1p1b r1p1 r1t1 0 rppd w=1u l=23u
 xr1p2a t2 r1p2 0 rppd w=1u l=23u
 xr1p2b r1p2 r1t2 0 rppd w=1u l=23u
-xr1m3 r1t1 vg vag 0 sg13_hv_nmos w=6u l=4u ; triode part M3, M4
-xr1m4 r1t2 vg vag 0 sg13_hv_nmos w=6u l=4u
+xr1m3a r1t1 vg vag 0 sg13_hv_nmos w=3u l=4u ; triode part M3, M4, two 3/4 um as drawn
+xr1m3b r1t1 vg vag 0 sg13_hv_nmos w=3u l=4u
+xr1m4a r1t2 vg vag 0 sg13_hv_nmos w=3u l=4u
+xr1m4b r1t2 vg vag 0 sg13_hv_nmos w=3u l=4u
 xr0m1a s0 z1 r0a 0 sg13_hv_nmos w=8u l=8u ; R0 as R1
 xr0m1b r0a z1 0 0 sg13_hv_nmos w=8u l=8u
 xr0m2a s0 z2 r0b 0 sg13_hv_nmos w=8u l=8u
@@ -55,8 +57,10 @@ xr0p1a z1 r0p1 0 rppd w=1u l=23u
 xr0p1b r0p1 r0t1 0 rppd w=1u l=23u
 xr0p2a z2 r0p2 0 rppd w=1u l=23u
 xr0p2b r0p2 r0t2 0 rppd w=1u l=23u
-xr0m3 r0t1 vg vag 0 sg13_hv_nmos w=6u l=4u
-xr0m4 r0t2 vg vag 0 sg13_hv_nmos w=6u l=4u
+xr0m3a r0t1 vg vag 0 sg13_hv_nmos w=3u l=4u
+xr0m3b r0t1 vg vag 0 sg13_hv_nmos w=3u l=4u
+xr0m4a r0t2 vg vag 0 sg13_hv_nmos w=3u l=4u
+xr0m4b r0t2 vg vag 0 sg13_hv_nmos w=3u l=4u
 
 * SERVO
 vs1 drain s1 0

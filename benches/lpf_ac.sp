@@ -28,8 +28,9 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient in 0.5 us steps settles it
-optran 1 1 1 0.5u 3m 0
+* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient in 0.5 us
+* steps settles it, with the sources ramped over the first 1 ms as in a power-up
+optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
 save v(vout)

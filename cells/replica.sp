@@ -115,25 +115,43 @@ xrp2c2 rp2c_1 rp2c_2 vss rppd w=1u l=46u
 xrp2c3 rp2c_2 t2 vss rppd w=1u l=46u
 
 * R1 TRIODE PART
-* 3 strings of 3 of the core's devices, at its W/L and 9 times its area
-xm3a1 t1 vg m3a_1 vss sg13_hv_nmos w=6u l=4u ; W/L 3 x 6/12 = 1.5 as the core's device
-xm3a2 m3a_1 vg m3a_2 vss sg13_hv_nmos w=6u l=4u
-xm3a3 m3a_2 vg vag vss sg13_hv_nmos w=6u l=4u
-xm3b1 t1 vg m3b_1 vss sg13_hv_nmos w=6u l=4u
-xm3b2 m3b_1 vg m3b_2 vss sg13_hv_nmos w=6u l=4u
-xm3b3 m3b_2 vg vag vss sg13_hv_nmos w=6u l=4u
-xm3c1 t1 vg m3c_1 vss sg13_hv_nmos w=6u l=4u
-xm3c2 m3c_1 vg m3c_2 vss sg13_hv_nmos w=6u l=4u
-xm3c3 m3c_2 vg vag vss sg13_hv_nmos w=6u l=4u
-xm4a1 t2 vg m4a_1 vss sg13_hv_nmos w=6u l=4u ; W/L 3 x 6/12 = 1.5 as the core's device
-xm4a2 m4a_1 vg m4a_2 vss sg13_hv_nmos w=6u l=4u
-xm4a3 m4a_2 vg vag vss sg13_hv_nmos w=6u l=4u
-xm4b1 t2 vg m4b_1 vss sg13_hv_nmos w=6u l=4u
-xm4b2 m4b_1 vg m4b_2 vss sg13_hv_nmos w=6u l=4u
-xm4b3 m4b_2 vg vag vss sg13_hv_nmos w=6u l=4u
-xm4c1 t2 vg m4c_1 vss sg13_hv_nmos w=6u l=4u
-xm4c2 m4c_1 vg m4c_2 vss sg13_hv_nmos w=6u l=4u
-xm4c3 m4c_2 vg vag vss sg13_hv_nmos w=6u l=4u
+* 6 strings of 3 of the core's 3/4 um units, at its W/L and 9 times its area
+xm3a1 t1 vg m3a_1 vss sg13_hv_nmos w=3u l=4u ; W/L 6 x 3/12 = 1.5 as the core's device
+xm3a2 m3a_1 vg m3a_2 vss sg13_hv_nmos w=3u l=4u
+xm3a3 m3a_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3b1 t1 vg m3b_1 vss sg13_hv_nmos w=3u l=4u
+xm3b2 m3b_1 vg m3b_2 vss sg13_hv_nmos w=3u l=4u
+xm3b3 m3b_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3c1 t1 vg m3c_1 vss sg13_hv_nmos w=3u l=4u
+xm3c2 m3c_1 vg m3c_2 vss sg13_hv_nmos w=3u l=4u
+xm3c3 m3c_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3d1 t1 vg m3d_1 vss sg13_hv_nmos w=3u l=4u
+xm3d2 m3d_1 vg m3d_2 vss sg13_hv_nmos w=3u l=4u
+xm3d3 m3d_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3e1 t1 vg m3e_1 vss sg13_hv_nmos w=3u l=4u
+xm3e2 m3e_1 vg m3e_2 vss sg13_hv_nmos w=3u l=4u
+xm3e3 m3e_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3f1 t1 vg m3f_1 vss sg13_hv_nmos w=3u l=4u
+xm3f2 m3f_1 vg m3f_2 vss sg13_hv_nmos w=3u l=4u
+xm3f3 m3f_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4a1 t2 vg m4a_1 vss sg13_hv_nmos w=3u l=4u ; W/L 6 x 3/12 = 1.5 as the core's device
+xm4a2 m4a_1 vg m4a_2 vss sg13_hv_nmos w=3u l=4u
+xm4a3 m4a_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4b1 t2 vg m4b_1 vss sg13_hv_nmos w=3u l=4u
+xm4b2 m4b_1 vg m4b_2 vss sg13_hv_nmos w=3u l=4u
+xm4b3 m4b_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4c1 t2 vg m4c_1 vss sg13_hv_nmos w=3u l=4u
+xm4c2 m4c_1 vg m4c_2 vss sg13_hv_nmos w=3u l=4u
+xm4c3 m4c_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4d1 t2 vg m4d_1 vss sg13_hv_nmos w=3u l=4u
+xm4d2 m4d_1 vg m4d_2 vss sg13_hv_nmos w=3u l=4u
+xm4d3 m4d_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4e1 t2 vg m4e_1 vss sg13_hv_nmos w=3u l=4u
+xm4e2 m4e_1 vg m4e_2 vss sg13_hv_nmos w=3u l=4u
+xm4e3 m4e_2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4f1 t2 vg m4f_1 vss sg13_hv_nmos w=3u l=4u
+xm4f2 m4f_1 vg m4f_2 vss sg13_hv_nmos w=3u l=4u
+xm4f3 m4f_2 vg vag vss sg13_hv_nmos w=3u l=4u
 
 * R0 SQUARING PAIR
 * The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input

@@ -19,8 +19,12 @@ xrp2b r2 t2 vss rppd w=1u l=23u
 
 * TRIODE PART
 * about 8 kOhm at 0.6 V overdrive (K3 about 210 uA/V2); a low W/L keeps the overdrive high,
-* which keeps the quartic small, and vg at slow still lands below 2.7 V
-xm3 t1 vg vag vss sg13_hv_nmos w=6u l=4u
-xm4 t2 vg vag vss sg13_hv_nmos w=6u l=4u
+* which keeps the quartic small, and vg at slow still lands below 2.7 V. Each is two 3/4 um
+* devices in parallel, one in each row of the drawn array, written as drawn because a 3 um
+* device carries a narrow-width shift that one 6 um device does not
+xm3a t1 vg vag vss sg13_hv_nmos w=3u l=4u
+xm3b t1 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4a t2 vg vag vss sg13_hv_nmos w=3u l=4u
+xm4b t2 vg vag vss sg13_hv_nmos w=3u l=4u
 
 .ends squarer

@@ -111,3 +111,129 @@ with the shortest run that would show it.
      - The arithmetic held for the plan. The built core measures 8.06 MHz at tt and 6.90 MHz at
        fast on the schematic; the extraction allowance waits for the drawn core.
      - Row bandwidth at every corner; signoff/pending (extracted_rows)
+
+Review of the first cut
+-----------------------
+
+The first cut was read as netlists and waveforms, and its clean-clone CI run was repeated. It met
+every locked row at every corner on the schematic except offset, and missed the project's gain row
+with mismatch. These cases went into the matching and layout work.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Gain with 30 mismatch samples at tt: sigma 6 %, 2.63 to 3.79 1/V. S1 and S0 reach the
+       error node through three separate mirrors, and I_S was 1.64 uA against standing currents
+       near 9 uA, so a copy error enters about five times.
+     - blocker
+     - Servo sense path rebuilt: R1 and R0 with their own devices at nine times the core's area,
+       one PMOS mirror whose diode carries S0 only, I_S injected at the error node from a PMOS
+       bank, I_T = 10 uA. Note servo-sense-path.
+     - Project row gain_mismatch, 30 samples at tt in CI; ``make gain-mismatch-slow``, 30 samples
+       at slow, recorded in doc/gain_mismatch_slow.md
+   * - Offset with 30 samples: sigma 2.45 % FS at tt, 3-sigma bound 7.9 % FS at slow, led by the
+       conveyor's mirrors, then the BOTA standing currents, the squarer pairs and the zero-level
+       chain.
+     - major
+     - Contributor run by small-signal injection (``tools/contributors.py``), then the conveyor
+       rebuilt with common-gate inputs and the BOTA output stage rebuilt for matched standing
+       currents. Notes mismatch-contributors, conveyor-common-gate, bota-matching.
+     - Locked row offset, 30 samples at every corner
+   * - A loop bench takes its phase margin without checking the operating point, so a margin
+       taken at a wrong operating point reads as a pass.
+     - major
+     - Every loop bench prints I_ref and vg, and the post script gives no figure outside their
+       windows.
+     - Loop rows at every corner; tests/test_post.py, a loop record away from its operating point
+       and one without its state record
+   * - bota_loop at slow with a 1.4 V input common mode gives no figure.
+     - major
+     - The loop benches settle their operating point with a pseudo-transient whose sources ramp
+       over 1 ms. The reworked BOTA gives 65.5 deg there.
+     - Crossing runs of bota_loop at 1.0 and 1.4 V at slow (``make crossings``, doc/crossings.md)
+   * - Crossings covered only transfer and bota_loop.
+     - major
+     - Each block's shortest bench at every crossing of the ranges.
+     - ``make crossings``, recorded in doc/crossings.md
+
+Review of the matching revision
+-------------------------------
+
+A reader with no part in the revision checked the revised budgets against the specification by
+hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - A shared squarer unit of 330 um2 adds about 0.6 pF on each squarer node, and the product
+       bandwidth at fast falls to 4.3 to 5.1 MHz.
+     - blocker
+     - Departure: the core pair stays at 128 um2 a side, because at 200 um2 the schematic gave
+       5.46 MHz at fast, below the 5.5 MHz floor kept for extraction. The offset share of the pairs
+       is carried by the other groups instead. R1 and R0 have their own pairs at nine times the
+       core's area.
+     - Rows bandwidth (mult_ac) at every corner on the extracted core; core_bandwidth in the drawn
+       core's configuration; row gain_mismatch
+   * - The push current carries the largest hand sensitivity, and one NMOS bank cannot source it.
+     - major
+     - PMOS bank for push and I_S with 0.8 V of rppd degeneration; the pull turned round in NMOS.
+       Push share 0.10 %, PMOS bank 0.09 % of gain in the contributor run.
+     - ``tools/contributors.py gain``; row gain_mismatch
+   * - Sinks that work into a squarer input sit lowest at the hot corner, so a sink sized at slow
+       loses current at 125 C.
+     - major
+     - Every such sink sized at 125 C: pull units 0.30 V of degeneration and 0.17 V of vdsat
+       against 0.72 V on the node at ff, 125 C, 3.0 V; BOTA sinks 0.549 V needed against 0.721 V.
+     - Row gain at 125 C and 3.0 V; crossing of transfer at ff, 125 C, 3.0 V; benches/drains.sp at
+       that point (note servo-sense-path)
+   * - The one-mirror subtraction still multiplies its error by S0 + I_S.
+     - major
+     - I_S injected at the error node, so the diode carries S0 only; the mirror at 1120 um2 of gate
+       and 1035 um2 of rppd a side; NMOS-input servo OTA. S0 mirror share 0.18 % of gain.
+     - ``tools/contributors.py gain``; row gain_mismatch; row servo_pm
+   * - R1's own R_p and triode device enter the gain like the push current and were in no budget.
+     - major
+     - R1's strips and triode devices repeat the core's units at nine times the area, W/L and square
+       count kept. Shares 0.12 % and 0.16 % of gain.
+     - ``tools/contributors.py gain``; row gain_mismatch
+
+Review of the conveyor revision
+-------------------------------
+
+The conveyor was rebuilt with common-gate inputs (note conveyor-common-gate). One reader with no
+part in it worked cases through the revised plan with single-device and block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - D2's common-gate device leaves saturation at slow with full-scale inputs (dn2 0.82 V, in2
+       0.81 V) with D2 at 6/3 um over 60 kOhm.
+     - major
+     - D2 at 12/3 um over 30 kOhm; dn2 stays at 1.41 V or more.
+     - Row linearity at slow; crossing runs of transfer
+   * - The zero-level sink's channel-length modulation could move the zero level over corners.
+     - major
+     - Checked and found to close: offset means of +0.24, -0.11 and +0.57 % FS at tt, slow and
+       fast, +0.10 % FS at ff, 125 C, 3.0 V and +0.04 % FS at ss, 125 C, 3.0 V.
+     - Row offset at every corner; crossing runs of the offset bench
+   * - The plan's headroom table still gave the squarer drains at about 2.3 V, where the
+       common-gate inputs hold them near 1 V.
+     - minor
+     - The headroom of the servo OTA's NMOS pair and of the replica drains was recomputed at the
+       new level; both close.
+     - benches/drains.sp at tt, slow and fast (note servo-sense-path)

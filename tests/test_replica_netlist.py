@@ -68,3 +68,12 @@ def test_pair_drains_end_in_common_gate_devices():
 def test_extra_argument_is_refused(capsys):
     assert replica_netlist.main(["replica_netlist.py", "extra"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_triode_unit_is_the_core_cell_unit():
+    # a unit of another width carries another narrow-width shift than the drawn core
+    core = (ROOT / "cells" / "squarer.sp").read_text()
+    core_units = {(w, l) for _, _, w, l in devices(core, "vg")}
+    replica_units = {(w, l) for drain, _, w, l in devices(replica_netlist.netlist(), "vg")}
+    assert core_units == {(3.0, 4.0)}
+    assert replica_units == core_units

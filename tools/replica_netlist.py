@@ -12,7 +12,8 @@ OUTPUT = Path(__file__).resolve().parents[1] / "cells" / "replica.sp"
 PAIR_UNIT = (8, 8)       # M1, M2 unit w, l in um
 PAIR_SERIES = 2          # units in series in one core side, W/L 8/16 = 0.5
 STRIP_UNIT = (1, 46)     # R_p strip w, l in um
-TRIODE_UNIT = (6, 4)     # M3, M4 w, l in um
+TRIODE_UNIT = (3, 4)     # M3, M4 unit w, l in um
+TRIODE_PARALLEL = 2      # units in parallel in one core device, W/L 6/4 = 1.5
 
 # Each replica part is SCALE strings of SCALE times the core's series count, so W/L and the
 # square count stay the core's and the area grows SCALE**2 times.
@@ -39,10 +40,10 @@ def string(prefix, drain, gate, source, unit, count, kind="sg13_hv_nmos", note="
     return lines
 
 
-def array(prefix, drain, gate, source, unit, series, note):
-    """SCALE parallel strings of SCALE x series units."""
+def array(prefix, drain, gate, source, unit, series, note, parallel=1):
+    """SCALE x parallel strings of SCALE x series units."""
     lines = []
-    for number in range(SCALE):
+    for number in range(SCALE * parallel):
         label = f"{prefix}{chr(ord('a') + number)}"
         lines += string(label, drain, gate, source, unit, SCALE * series, note=note if number == 0 else "")
     return lines
@@ -75,7 +76,8 @@ def segments(prefix, plus, minus, width, length, count, note=""):
 
 def netlist():
     pair_wl = f"W/L {SCALE} x {PAIR_UNIT[0]:g}/{SCALE * PAIR_SERIES * PAIR_UNIT[1]:g} = {PAIR_UNIT[0] / (PAIR_SERIES * PAIR_UNIT[1]):g} as the core side"
-    triode_wl = f"W/L {SCALE} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g} = {TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device"
+    triode_wl = (f"W/L {SCALE * TRIODE_PARALLEL} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g}"
+                 f" = {TRIODE_PARALLEL * TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device")
     strip_note = f"{STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's strip"
     area = SCALE ** 2
     out = [".subckt replica vdd vss vg vag ibias ps1 ps0", ""]
@@ -131,9 +133,9 @@ def netlist():
         *resistor_array("rp2", "test2", "t2", STRIP_UNIT, strip_note),
         "",
         "* R1 TRIODE PART",
-        f"* {SCALE} strings of {SCALE} of the core's devices, at its W/L and {area} times its area",
-        *array("m3", "t1", "vg", "vag", TRIODE_UNIT, 1, triode_wl),
-        *array("m4", "t2", "vg", "vag", TRIODE_UNIT, 1, triode_wl),
+        f"* {SCALE * TRIODE_PARALLEL} strings of {SCALE} of the core's {TRIODE_UNIT[0]:g}/{TRIODE_UNIT[1]:g} um units, at its W/L and {area} times its area",
+        *array("m3", "t1", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
+        *array("m4", "t2", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
         "",
         "* R0 SQUARING PAIR",
         "* The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input",
