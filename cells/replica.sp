@@ -94,25 +94,44 @@ xm2c5 m2c_4 test2 m2c_5 vss sg13_hv_nmos w=8u l=8u
 xm2c6 m2c_5 test2 vss vss sg13_hv_nmos w=8u l=8u
 
 * R1 INPUT RESISTORS
-* 3 strings of 3 of the core's strips, at its square count and 9 times its area
-xrp1a1 test1 rp1a_1 vss rppd w=1u l=46u ; 46 squares as the core's strip
-xrp1a2 rp1a_1 rp1a_2 vss rppd w=1u l=46u
-xrp1a3 rp1a_2 t1 vss rppd w=1u l=46u
-xrp1b1 test1 rp1b_1 vss rppd w=1u l=46u
-xrp1b2 rp1b_1 rp1b_2 vss rppd w=1u l=46u
-xrp1b3 rp1b_2 t1 vss rppd w=1u l=46u
-xrp1c1 test1 rp1c_1 vss rppd w=1u l=46u
-xrp1c2 rp1c_1 rp1c_2 vss rppd w=1u l=46u
-xrp1c3 rp1c_2 t1 vss rppd w=1u l=46u
-xrp2a1 test2 rp2a_1 vss rppd w=1u l=46u ; 46 squares as the core's strip
-xrp2a2 rp2a_1 rp2a_2 vss rppd w=1u l=46u
-xrp2a3 rp2a_2 t2 vss rppd w=1u l=46u
-xrp2b1 test2 rp2b_1 vss rppd w=1u l=46u
-xrp2b2 rp2b_1 rp2b_2 vss rppd w=1u l=46u
-xrp2b3 rp2b_2 t2 vss rppd w=1u l=46u
-xrp2c1 test2 rp2c_1 vss rppd w=1u l=46u
-xrp2c2 rp2c_1 rp2c_2 vss rppd w=1u l=46u
-xrp2c3 rp2c_2 t2 vss rppd w=1u l=46u
+* 3 strings of 6 of the core's 1/23 um strips, at its square count and 9 times
+* its area, so the heads and their share of R are the core's
+xrp1a1 test1 rp1a_1 vss rppd w=1u l=23u ; 46 squares as the core's arm
+xrp1a2 rp1a_1 rp1a_2 vss rppd w=1u l=23u
+xrp1a3 rp1a_2 rp1a_3 vss rppd w=1u l=23u
+xrp1a4 rp1a_3 rp1a_4 vss rppd w=1u l=23u
+xrp1a5 rp1a_4 rp1a_5 vss rppd w=1u l=23u
+xrp1a6 rp1a_5 t1 vss rppd w=1u l=23u
+xrp1b1 test1 rp1b_1 vss rppd w=1u l=23u
+xrp1b2 rp1b_1 rp1b_2 vss rppd w=1u l=23u
+xrp1b3 rp1b_2 rp1b_3 vss rppd w=1u l=23u
+xrp1b4 rp1b_3 rp1b_4 vss rppd w=1u l=23u
+xrp1b5 rp1b_4 rp1b_5 vss rppd w=1u l=23u
+xrp1b6 rp1b_5 t1 vss rppd w=1u l=23u
+xrp1c1 test1 rp1c_1 vss rppd w=1u l=23u
+xrp1c2 rp1c_1 rp1c_2 vss rppd w=1u l=23u
+xrp1c3 rp1c_2 rp1c_3 vss rppd w=1u l=23u
+xrp1c4 rp1c_3 rp1c_4 vss rppd w=1u l=23u
+xrp1c5 rp1c_4 rp1c_5 vss rppd w=1u l=23u
+xrp1c6 rp1c_5 t1 vss rppd w=1u l=23u
+xrp2a1 test2 rp2a_1 vss rppd w=1u l=23u ; 46 squares as the core's arm
+xrp2a2 rp2a_1 rp2a_2 vss rppd w=1u l=23u
+xrp2a3 rp2a_2 rp2a_3 vss rppd w=1u l=23u
+xrp2a4 rp2a_3 rp2a_4 vss rppd w=1u l=23u
+xrp2a5 rp2a_4 rp2a_5 vss rppd w=1u l=23u
+xrp2a6 rp2a_5 t2 vss rppd w=1u l=23u
+xrp2b1 test2 rp2b_1 vss rppd w=1u l=23u
+xrp2b2 rp2b_1 rp2b_2 vss rppd w=1u l=23u
+xrp2b3 rp2b_2 rp2b_3 vss rppd w=1u l=23u
+xrp2b4 rp2b_3 rp2b_4 vss rppd w=1u l=23u
+xrp2b5 rp2b_4 rp2b_5 vss rppd w=1u l=23u
+xrp2b6 rp2b_5 t2 vss rppd w=1u l=23u
+xrp2c1 test2 rp2c_1 vss rppd w=1u l=23u
+xrp2c2 rp2c_1 rp2c_2 vss rppd w=1u l=23u
+xrp2c3 rp2c_2 rp2c_3 vss rppd w=1u l=23u
+xrp2c4 rp2c_3 rp2c_4 vss rppd w=1u l=23u
+xrp2c5 rp2c_4 rp2c_5 vss rppd w=1u l=23u
+xrp2c6 rp2c_5 t2 vss rppd w=1u l=23u
 
 * R1 TRIODE PART
 * 6 strings of 3 of the core's 3/4 um units, at its W/L and 9 times its area

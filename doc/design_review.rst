@@ -237,3 +237,61 @@ part in it worked cases through the revised plan with single-device and block ru
      - The headroom of the servo OTA's NMOS pair and of the replica drains was recomputed at the
        new level; both close.
      - benches/drains.sp at tt, slow and fast (note servo-sense-path)
+
+Review of the servo and BOTA departures
+---------------------------------------
+
+The servo sense path and the BOTA output stage as built depart from the plan's matching revision
+(nine times the core's area in the replica, R0 without R_p or triode part, common-gate replica
+drains, a resistive supply node with copy pairs in the BOTA). A reader with no part in them was
+given the specification and a plan that described the three revised blocks, and worked cases by
+hand and with single-device and small-circuit runs on the kit. No fault failed a row. The
+findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - BOTA supply node at a 1.4 V input common mode, 3.0 V and 125 C: the 1.5 MOhm resistor turns
+       each 1 % of tail-to-sink ratio error into 0.18 V of drop. A 3-sigma drop of 0.70 V leaves
+       the master 0.32 V from source to drain, below its knee, and the BOTA gain rises by about
+       1 % and its linearity error to about 0.5 % FS.
+     - minor
+     - Held: short of the gain and linearity rows. The drop's mismatch enters the gain row with
+       mismatch samples, and the crossings gain a run at fast, 125 C, 3.0 V with a 1.4 V common
+       mode.
+     - Row gain_mismatch (BOTA devices sampled); ``make crossings`` rows at fast_hot_low with
+       vcm=1.4
+   * - The replica's input resistors used 1/46 um strips where the core arm is two 1/23 um strips,
+       so the head resistance per square differs: the replica R_p sat 0.47 to 0.70 % below the
+       core's over temperature and rppd corner, about +0.6 % of gain and 0.13 % of corner spread.
+     - minor
+     - R1's resistors are now three strings of six 1/23 um strips, the core's strip at its square
+       count and nine times its area. A test checks that the replica's strip is the core cell's.
+     - tests/test_replica_netlist.py; row gain at every corner
+   * - The shares listed in the plan do not add up to its total for the channel's gain sigma: the
+       servo alone is 0.52 % and two BOTAs at 0.445 % each give 0.82 % before the core.
+     - minor
+     - The total is taken from the contributor run of the whole channel, which sums every device.
+       It stays under the 1.2 % target.
+     - ``tools/contributors.py gain`` (note mismatch-contributors); row gain_mismatch
+   * - The gain formula as written in the plan omits the 2:1 of the conveyor's output unit into
+       vt, so it gives 6.72 1/V with the plan's ratios instead of 3.36 1/V.
+     - minor
+     - The formula in the documents carries the half-scale output; the fitted gain of 3.2 1/V
+       sits 4.8 % below the ideal 3.36 1/V, through the quartic's share and the servo's reading of
+       it.
+     - Row gain at every corner
+
+Checked and found to close: the headroom of I_S at the error node (at least 0.44 V across the
+unit at ff, wcs, 125 C); the servo's vg range (2.17 to 2.67 V needed, 0.33 V left to the output
+device at 3.0 V); the pull units (lowest falling input 0.665 V, 1 % loss only at 0.42 V); push and
+R1 pair compliance; the start-up detector's release margin (at least 0.59 V); the supply clamp's
+leakage (46 pA at 0.62 V); leakage into ps1 at 125 C (below 0.01 % of gain); the servo and replica
+shares recomputed from the kit's mismatch constants (0.52 % in all); the supply current (13 uA of
+margin at fast, which already carries bcs rppd); and the start-up time (about 255 us by hand).
+The reader did not run AC or transient simulations, the whole channel, or the extracted core.

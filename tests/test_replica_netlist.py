@@ -77,3 +77,13 @@ def test_triode_unit_is_the_core_cell_unit():
     replica_units = {(w, l) for drain, _, w, l in devices(replica_netlist.netlist(), "vg")}
     assert core_units == {(3.0, 4.0)}
     assert replica_units == core_units
+
+
+def test_input_strip_is_the_core_cell_strip():
+    # the strip heads carry part of R, so the replica keeps the core's strip and head count per square
+    strip = re.compile(r"^x\S+\s+\S+\s+\S+\s+\S+\s+rppd\s+w=([0-9.]+)u\s+l=([0-9.]+)u")
+    core = {strip.match(line).groups() for line in (ROOT / "cells" / "squarer.sp").read_text().splitlines() if strip.match(line)}
+    replica = {strip.match(line).groups() for line in replica_netlist.netlist().splitlines()
+               if line.startswith(("xrp1", "xrp2")) and strip.match(line)}
+    assert core == {("1", "23")}
+    assert replica == core

@@ -11,7 +11,8 @@ OUTPUT = Path(__file__).resolve().parents[1] / "cells" / "replica.sp"
 # follow it and the script is run again (make replica).
 PAIR_UNIT = (8, 8)       # M1, M2 unit w, l in um
 PAIR_SERIES = 2          # units in series in one core side, W/L 8/16 = 0.5
-STRIP_UNIT = (1, 46)     # R_p strip w, l in um
+STRIP_UNIT = (1, 23)     # R_p strip w, l in um
+STRIP_SERIES = 2         # strips in series in one core arm, 46 squares
 TRIODE_UNIT = (3, 4)     # M3, M4 unit w, l in um
 TRIODE_PARALLEL = 2      # units in parallel in one core device, W/L 6/4 = 1.5
 
@@ -49,12 +50,13 @@ def array(prefix, drain, gate, source, unit, series, note, parallel=1):
     return lines
 
 
-def resistor_array(prefix, plus, minus, unit, note):
-    """SCALE parallel strings of SCALE strips in series."""
+def resistor_array(prefix, plus, minus, unit, note, series=1):
+    """SCALE parallel strings of SCALE x series strips."""
     lines = []
+    count = SCALE * series
     for number in range(SCALE):
-        nodes = [plus] + [f"{prefix}{chr(ord('a') + number)}_{index}" for index in range(1, SCALE)] + [minus]
-        for index in range(SCALE):
+        nodes = [plus] + [f"{prefix}{chr(ord('a') + number)}_{index}" for index in range(1, count)] + [minus]
+        for index in range(count):
             line = f"x{prefix}{chr(ord('a') + number)}{index + 1} {nodes[index]} {nodes[index + 1]} vss rppd w={um(unit[0])} l={um(unit[1])}"
             if number == 0 and index == 0:
                 line += f" ; {note}"
@@ -78,7 +80,7 @@ def netlist():
     pair_wl = f"W/L {SCALE} x {PAIR_UNIT[0]:g}/{SCALE * PAIR_SERIES * PAIR_UNIT[1]:g} = {PAIR_UNIT[0] / (PAIR_SERIES * PAIR_UNIT[1]):g} as the core side"
     triode_wl = (f"W/L {SCALE * TRIODE_PARALLEL} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g}"
                  f" = {TRIODE_PARALLEL * TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device")
-    strip_note = f"{STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's strip"
+    strip_note = f"{STRIP_SERIES * STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's arm"
     area = SCALE ** 2
     out = [".subckt replica vdd vss vg vag ibias ps1 ps0", ""]
 
@@ -128,9 +130,10 @@ def netlist():
         *array("m2", "d1", "test2", "vss", PAIR_UNIT, PAIR_SERIES, pair_wl),
         "",
         "* R1 INPUT RESISTORS",
-        f"* {SCALE} strings of {SCALE} of the core's strips, at its square count and {area} times its area",
-        *resistor_array("rp1", "test1", "t1", STRIP_UNIT, strip_note),
-        *resistor_array("rp2", "test2", "t2", STRIP_UNIT, strip_note),
+        f"* {SCALE} strings of {SCALE * STRIP_SERIES} of the core's {STRIP_UNIT[0]:g}/{STRIP_UNIT[1]:g} um strips, at its square count and {area} times",
+        "* its area, so the heads and their share of R are the core's",
+        *resistor_array("rp1", "test1", "t1", STRIP_UNIT, strip_note, STRIP_SERIES),
+        *resistor_array("rp2", "test2", "t2", STRIP_UNIT, strip_note, STRIP_SERIES),
         "",
         "* R1 TRIODE PART",
         f"* {SCALE * TRIODE_PARALLEL} strings of {SCALE} of the core's {TRIODE_UNIT[0]:g}/{TRIODE_UNIT[1]:g} um units, at its W/L and {area} times its area",

@@ -22,10 +22,20 @@
   carries a narrow-width shift in threshold that a 6 um device does not, so the core's triode part
   moved against the replica's and the servo no longer cancelled it.
 
+- With rshunt alone, the nominal run converged but mismatch samples 2 and 4 of the same run
+  failed every stepping method and then the transient operating point ("singular matrix: check
+  node n.xdut.x1.xcore.x316.nr1#i1", an internal node of one of the conveyor's rppd strips). On
+  sample 2 a deck with rshunt=1e10 and one whose pseudo-transient ramps the sources over 1 ms both
+  found the operating point; gmin=1e-11 and a 10 ms pseudo-transient ramped over 5 ms did not.
+
 ## Fix
 - The channel's configuration sets rshunt=1e12 for every bench: 1e12 Ohm from each node to
   ground, at most 3.3 pA, against the smallest bias current of the channel (about 15 nA in a BOTA
   branch).
+- transfer, mult_ac, lpf_ac and drains ramp their sources over the first 1 ms of the 3 ms
+  pseudo-transient, as the loop benches already did. transfer at tt, -40 C, 3.3 V then gave a
+  figure in all 31 runs (nominal and 30 samples): gain 3.215 1/V nominal, 3.187 to 3.254 1/V with
+  sigma 0.017 1/V over the samples.
 - The squarer cell writes M3 and M4 as drawn, two 3/4 um devices in parallel each, and the replica
   builds its triode part from the same 3/4 um unit: six strings of three in series, W/L 1.5 and
   nine times the core's area as before (tools/replica_netlist.py, `make replica`).

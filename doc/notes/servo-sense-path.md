@@ -32,8 +32,8 @@ composite W/L of each array is the core's.
 | group | size | reason |
 |---|---|---|
 | R1 and R0 squaring pairs | each side 3 strings of 6 core units (8/8 um) in series, W/L 0.5, 1152 um2 | largest share; DC nodes, so area costs no bandwidth |
-| R1 input resistors | each arm 3 strings of 3 core strips (1/46 um), 46 squares, 414 um2 | share scales with area |
-| R1 triode part | each arm 3 strings of 3 core devices (6/4 um), W/L 1.5, 216 um2 | share scales with area |
+| R1 input resistors | each arm 3 strings of 6 core strips (1/23 um), 46 squares, 414 um2 | share scales with area; the core's strip keeps its head share of R |
+| R1 triode part | each arm 6 strings of 3 core devices (3/4 um), W/L 1.5, 216 um2 | share scales with area; the drawn core's unit keeps its narrow-width shift |
 | S0 mirror | diode and copy each two 70/8 um in series (W/L 4.4, 1120 um2) over 3 strings of 3 CCI strips (1/115 um, 30 kOhm, 1035 um2) | about 0.06 % a side; width set so ps0 meets the core drains |
 | PMOS bank units | 32/4 um over 160 kOhm (1.5/922.5 um, 1384 um2) at 5 uA | degeneration carries the matching, so the strips hold the area |
 | push | two bank units, 10 uA | |
@@ -119,32 +119,28 @@ right sign in this state.
 
 ## Drain voltages
 
-benches/drains.sp prints both with the inputs at zero. signoff/pilwatt.toml has no entry for it
-yet, so it was run through a scratch configuration of two entries, `include =
-"signoff/pilwatt.toml"` and a `[[bench]]` named drains with that deck (`signoff sim SCRATCH drains
---corner tt,slow,fast -j 2`).
+With the common-gate conveyor the squarer drains sit about 1 V above ground, and the replica pairs
+end in common-gate devices at the conveyor's density on a copy of its vcas branch, so d1 and d0
+follow the core drains while ps1 and ps0 stay at the drain level for the OTA's NMOS pair.
+benches/drains.sp prints them with the inputs at zero, and signoff/pilwatt.toml lists it as a
+bench with no row (`signoff sim signoff/pilwatt.toml drains --corner tt,slow,fast`, extracted core,
+every other block on the schematic).
 
-| corner | core drains (CCI in1, in2), V | R1 drain ps1, mV from core | R0 drain ps0, mV from core |
-|---|---|---|---|
-| tt | 1.8924 | +0.23 | -4.2 |
-| slow | 1.5276 | +0.17 | -8.1 |
-| fast | 2.2769 | +0.32 | +0.9 |
+| corner | core drain (conveyor sum input), V | R1 drain d1, mV from core | R0 drain d0, mV from core | level and ps1, V |
+|---|---|---|---|---|
+| tt | 0.9835 | -15.1 | -13.2 | 1.8835 |
+| slow | 0.9800 | -14.8 | -12.9 | 1.5163 |
+| fast | 0.9830 | -14.9 | -12.9 | 2.2720 |
 
-ps1 is held by the OTA at the drain level node, which is one CCI input unit carrying one core
-squarer's standing current, so it equals the CCI input voltage by construction. ps0 is the S0
-mirror diode, a larger copy of the same unit. When the CCI input changes:
-
-- The level node's PMOS and strip in cells/servo.sp are replaced by the new input unit, fed by one
-  core squarer pair.
-- CCI_UNIT and CCI_STRIP in tools/replica_netlist.py follow the new unit. The mirror width is then
-  trimmed until benches/drains.sp shows ps0 within about 10 mV of the core drains at tt, slow and
-  fast.
-- ps1 must stay between about 1.1 V at slow (NMOS pair and its tail) and vdd - 1.0 V (I_S source
-  over its 0.8 V of degeneration). These bounds are hand estimates.
+On the schematic the replica drains sat 4 to 6.5 mV from the core's; the extracted core's
+drains read about 9 mV higher. At the pairs' length of 16 um this moves their current by well
+under 0.1 %, and the gain row takes it in with the rest. ps1 stays between about 1.1 V at slow
+(NMOS pair and its tail) and vdd - 1.0 V (I_S source over its 0.8 V of degeneration); these
+bounds are hand estimates.
 
 ## Pull headroom
 
-The pull units work into R1's falling input. At ff, 125 C and 3.0 V (the same drains bench with
-`--corner fast --at temp=125 --at vdd=3.0`) that node sits at 0.718 V, and a pull unit needs
-0.299 V of degeneration plus 0.173 V of vdsat, 0.52 V with 50 mV added. The drains there stay
-within 0.5 mV of the core's.
+The pull units work into R1's falling input. At ff, 125 C and 3.0 V (`signoff sim
+signoff/pilwatt.toml drains --corner fast --at temp=125 --at vdd=3.0`, extracted core) that node
+sits at 0.717 V, and a pull unit needs 0.302 V of degeneration plus 0.173 V of vdsat, 0.53 V with
+50 mV added. The replica drains there sit 14.4 mV (R1) and 12.4 mV (R0) below the core's.
