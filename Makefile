@@ -44,7 +44,7 @@ crossings:
 # gain with 30 mismatch samples at slow, about 30 CPU minutes, recorded with its commit
 gain-mismatch-slow: layout
 	$(PYTHON) tools/record_run.py doc/gain_mismatch_slow.md "Gain under mismatch at slow" -- \
-		signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 4 --out build/gain-mismatch-slow
+		signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 3 --out build/gain-mismatch-slow
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:
