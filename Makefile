@@ -38,7 +38,7 @@ replica:
 	$(PYTHON) tools/replica_netlist.py
 
 # runs at the crossings of the corner ranges, recorded under doc/crossings
-crossings:
+crossings: layout
 	$(PYTHON) tools/crossings.py -j 4
 
 # gain with 30 mismatch samples at slow, about 30 CPU minutes, recorded with its commit

@@ -86,12 +86,15 @@ def lpf_ac(folder):
 def loop(folder, records):
     margins = []
     for record in records:
-        # a margin taken away from the operating point would read as a pass
+        # A margin taken away from the operating point would read as a pass. Each of the two AC
+        # analyses finds its own operating point, so both are checked.
         state = measure.read_table(folder / f"{record}_state.dat", ["scale", "iref", "vg"])
         iref_ua, vg = 1e6 * state["iref"][0], state["vg"][0]
         emit(f"iref_{record}_ua", iref_ua)
         emit(f"vg_{record}_v", vg)
         check_state(iref_ua, vg)
+        state = measure.read_table(folder / f"{record}_state_current.dat", ["scale", "iref", "vg"])
+        check_state(1e6 * state["iref"][0], state["vg"][0])
         columns = ["freq", "va_re", "va_im", "vb_re", "vb_im", "i_re", "i_im"]
         table = measure.read_table(folder / f"{record}.dat", columns)
         gain = measure.tian_loop_gain(table["va_re"] + 1j * table["va_im"],

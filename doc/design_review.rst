@@ -147,10 +147,13 @@ with mismatch. These cases went into the matching and layout work.
    * - A loop bench takes its phase margin without checking the operating point, so a margin
        taken at a wrong operating point reads as a pass.
      - major
-     - Every loop bench prints I_ref and vg, and the post script gives no figure outside their
-       windows.
-     - Loop rows at every corner; tests/test_post.py, a loop record away from its operating point
-       and one without its state record
+     - Every loop bench keeps the operating point of each of its two AC analyses and prints I_ref
+       and vg from it, and the post script gives no figure when either lies outside their
+       windows. On the extracted core one such analysis was seen to land in the reference's
+       zero-current state, so every operating point now comes from a ramped pseudo-transient
+       (note extracted-float-nets).
+     - Loop rows at every corner; tests/test_post.py, loop records away from their operating
+       point in either analysis and records without their state
    * - bota_loop at slow with a 1.4 V input common mode gives no figure.
      - major
      - The loop benches settle their operating point with a pseudo-transient whose sources ramp

@@ -91,7 +91,7 @@ def test_supply_prints_both_records(tmp_path):
     assert figures["idd_ua"] == pytest.approx([300.0, 320.0])
 
 
-def write_loop(path, record, pole, iref=10e-6, vg=2.4):
+def write_loop(path, record, pole, iref=10e-6, vg=2.4, current_iref=10e-6, current_vg=2.4):
     freq = np.logspace(0, 9, 361)
     loop = 1e3 / ((1.0 + 1j * freq / 1e3) * (1.0 + 1j * freq / pole))
     # unidirectional probe: the voltage run gives the loop gain, the current run is made large
@@ -101,6 +101,7 @@ def write_loop(path, record, pole, iref=10e-6, vg=2.4):
     write(path / f"{record}.dat", ["freq", "va_re", "va_im", "vb_re", "vb_im", "i_re", "i_im"],
           np.column_stack([freq, va.real, va.imag, vb.real, vb.imag, current.real, current.imag]))
     write(path / f"{record}_state.dat", ["vdd", "iref", "vg"], [[3.3, iref, vg]])
+    write(path / f"{record}_state_current.dat", ["vdd", "iref", "vg"], [[3.3, current_iref, current_vg]])
 
 
 @pytest.mark.parametrize("second_poles", [(1e6, 3e5), (3e5, 1e6)])
@@ -124,9 +125,26 @@ def test_loop_away_from_its_operating_point_gives_no_figure(tmp_path, iref, vg):
     assert "no figure" in error
 
 
+@pytest.mark.parametrize("iref, vg", [(0.0, 2.4), (10e-6, 0.3)])
+def test_loop_whose_second_analysis_left_the_operating_point_gives_no_figure(tmp_path, iref, vg):
+    write_loop(tmp_path, "servo", 1e6, current_iref=iref, current_vg=vg)
+    code, figures, error = run_post("servo_loop", tmp_path)
+    assert code == 1
+    assert "pm_deg" not in figures
+    assert "no figure" in error
+
+
 def test_loop_without_its_state_record_gives_no_figure(tmp_path):
     write_loop(tmp_path, "iref", 1e6)
     (tmp_path / "iref_state.dat").unlink()
+    code, figures, _ = run_post("iref_loop", tmp_path)
+    assert code == 1
+    assert "pm_deg" not in figures
+
+
+def test_loop_without_its_second_state_record_gives_no_figure(tmp_path):
+    write_loop(tmp_path, "iref", 1e6)
+    (tmp_path / "iref_state_current.dat").unlink()
     code, figures, _ = run_post("iref_loop", tmp_path)
     assert code == 1
     assert "pm_deg" not in figures

@@ -10,7 +10,8 @@ HEAD = """{title}
 .include cells/pilwatt.sp
 .include cells/mult_core.sp
 .include cells/replica.sp
-.option method=gear reltol=1e-4 itl1=1000
+* keepopinfo keeps each AC analysis's own operating point, whose state the post script checks
+.option method=gear reltol=1e-4 itl1=1000 keepopinfo
 .param vcm=1.2
 
 * SUPPLY AND REFERENCE
@@ -39,9 +40,9 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton alone misses the operating point at the cold corner, so a 3 ms pseudo-transient in 0.5 us steps
-* settles it. The sources ramp over its first 1 ms, because without the ramp the pseudo-transient itself
-* stalled on a too small timestep at slow with a 1.4 V input common mode.
+* Newton and its stepping miss the operating point at the cold corner and on the extracted core, so a
+* 3 ms pseudo-transient in 0.5 us steps follows. The sources ramp over its first 1 ms, because without
+* the ramp it stalled on a too small timestep at slow with a 1.4 V input common mode.
 optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
@@ -50,22 +51,27 @@ save v({driving}) v({driven}) vprobe#branch v(xdut.xref.vr) v({gate})
 .end
 """
 
-RUN = """{setup}op
-let iref = v(xdut.xref.vr) / 120k
-let vg = v({vg})
-wrdata {record}_state.dat iref vg
-alter vprobe acmag = 1
+RUN = """{setup}alter vprobe acmag = 1
 alter iprobe acmag = 0
 ac dec 20 1 1g
 let va_re = real(v({driving}))
 let va_im = imag(v({driving}))
 let vb_re = real(v({driven}))
 let vb_im = imag(v({driven}))
+setplot op{first}
+let iref = v(xdut.xref.vr) / 120k
+let vg = v({vg})
+wrdata {record}_state.dat iref vg
 alter vprobe acmag = 0
 alter iprobe acmag = 1
 ac dec 20 1 1g
 let i_re = real(i(vprobe))
 let i_im = imag(i(vprobe))
+setplot op{second}
+let iref = v(xdut.xref.vr) / 120k
+let vg = v({vg})
+wrdata {record}_state_current.dat iref vg
+setplot ac{second}
 wrdata {record}.dat ac{first}.va_re ac{first}.va_im ac{first}.vb_re ac{first}.vb_im i_re i_im
 """
 
@@ -90,7 +96,8 @@ LOOPS = [
 
 def main():
     for name, title, comment, ports, driving, driven, gate, records, vx, vy in LOOPS:
-        runs = "".join(RUN.format(setup=setup, driving=driving, driven=driven, vg=gate, record=record, first=2 * index + 1)
+        runs = "".join(RUN.format(setup=setup, driving=driving, driven=driven, vg=gate, record=record, first=2 * index + 1,
+                                  second=2 * index + 2)
                        for index, (record, setup) in enumerate(records))
         text = HEAD.format(title=title, comment=comment, ports=ports, driving=driving, driven=driven, gate=gate,
                            runs=runs, vx=vx, vy=vy)

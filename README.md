@@ -19,7 +19,7 @@ ratios, current ratios and the 1.2 V reference input.
 
 ```
 vxp,vxn -> BOTA X --+  +-Ix, eight branches
-                    +--> multiplier core --> I_O/2 --> R_T || C_T + I_mid --> gm-C low-pass --> output buffer --> vout
+                    +--> multiplier core --> I_O/2 + I_Z --> R_T || C_T --> gm-C low-pass --> output buffer --> vout
 vyp,vyn -> BOTA Y --+  (four squarers, CCI)  (vt 1.05 V +- 0.42 V)     (10 kHz, Q 0.7)   (2 vf - 0.6 V)
                               ^ vg, vag
 vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
@@ -133,9 +133,11 @@ built layout. Capacitances and bandwidths are from the extracted layout.
 
 The same bench on the schematic gives 7.39 MHz at tt, 7.76 MHz at slow and 6.59 MHz at fast
 (`signoff sim signoff/mult_core.toml core_ac --schematic`). The layout is plotted in doc/mult_core_layout.png
-(`make layout-plot`). The channel configuration, signoff/pilwatt.toml, does not give the core its
-layout yet, so the channel benches still simulate the core's schematic, which has lost its
-estimated wire loads.
+(`make layout-plot`). The channel configuration, signoff/pilwatt.toml, gives the core its layout,
+so every channel bench simulates the core's extraction with the other blocks on the schematic.
+The squarer cell writes its triode devices as drawn (two 3/4 um devices each), and the replica
+repeats that unit, because a 3 um device carries a narrow-width shift that one 6 um device does
+not (note extracted-float-nets).
 
 ## Using it
 
@@ -148,8 +150,9 @@ Two commands on a fresh machine with the tools below:
 GDS and runs the own rule script on it. Other targets: `make layout` builds
 build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
-benches, `make replica` types out the replica cell, and `make crossings` runs the benches at crossings of the corner ranges and records
-them in doc/crossings.md.
+benches, `make replica` types out the replica cell, `make crossings` runs the benches at crossings of the corner
+ranges and records them in doc/crossings.md, and `make gain-mismatch-slow` records the transfer
+bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md.
 
 ## Tools
 

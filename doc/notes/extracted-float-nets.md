@@ -21,21 +21,35 @@
   LVS merges them, while the schematic and the servo's replica used 6 um devices. A 3 um device
   carries a narrow-width shift in threshold that a 6 um device does not, so the core's triode part
   moved against the replica's and the servo no longer cancelled it.
-
-- With rshunt alone, the nominal run converged but mismatch samples 2 and 4 of the same run
+- With rshunt=1e12 alone, the nominal run converged but mismatch samples 2 and 4 of the same run
   failed every stepping method and then the transient operating point ("singular matrix: check
   node n.xdut.x1.xcore.x316.nr1#i1", an internal node of one of the conveyor's rppd strips). On
   sample 2 a deck with rshunt=1e10 and one whose pseudo-transient ramps the sources over 1 ms both
   found the operating point; gmin=1e-11 and a 10 ms pseudo-transient ramped over 5 ms did not.
+  With rshunt=1e12 and the ramp, `make gain-mismatch-slow` still lost sample 10 of 30 at slow
+  (pseudo-transient stopped on a too small timestep, singular internal source node of xcg2); the
+  same deck with rshunt=1e10 gave a figure in 105 s (gain 3.1815 1/V).
+- The loop benches spend about 200 s on each operating point at ss, 125 C, 3.0 V, nearly all of it
+  in the pseudo-transient: a servo_loop deck that skips Newton and the stepping took 376 s, one
+  that tries them first 399 s. Where Newton did
+  converge (scratch decks with a shorter pseudo-transient), one of servo_loop's two AC analyses
+  sat in the reference's zero-current state (I_ref 0 uA), which the post script's state check
+  refused.
 
 ## Fix
-- The channel's configuration sets rshunt=1e12 for every bench: 1e12 Ohm from each node to
-  ground, at most 3.3 pA, against the smallest bias current of the channel (about 15 nA in a BOTA
-  branch).
-- transfer, mult_ac, lpf_ac and drains ramp their sources over the first 1 ms of the 3 ms
-  pseudo-transient, as the loop benches already did. transfer at tt, -40 C, 3.3 V then gave a
-  figure in all 31 runs (nominal and 30 samples): gain 3.215 1/V nominal, 3.187 to 3.254 1/V with
-  sigma 0.017 1/V over the samples.
+- The channel's configuration sets rshunt=1e10 for every bench: 10 GOhm from each node to ground,
+  at most 0.36 nA, against 62 nA in each side of the servo OTA's input pair, the smallest branch
+  current of the channel. servo_loop at ss, 125 C, 3.0 V gave 74.346 deg against 74.347 deg with
+  rshunt=1e12, and 94.14 dB of DC loop gain against 94.09 dB.
+- Every bench that takes an operating point (transfer, mult_ac, lpf_ac, drains, supply, power and
+  the four loop benches) tries Newton and its stepping first and then a 3 ms pseudo-transient with
+  the sources ramped over its first 1 ms as in a power-up. The pseudo-transient alone (Newton
+  skipped) stopped on a too small timestep at tt, -40 C, with rshunt=1e10 and also with gshunt
+  added; Newton first found the operating point there in 11 s (gain 3.1936 1/V, linearity
+  0.25 % FS). Newton can land in the reference's zero-current state, so every bench checks I_ref
+  and vg and gives no figure outside their windows.
+- Each loop bench keeps the operating point of each of its two AC analyses (keepopinfo) and the
+  post script checks I_ref and vg in both, where it checked a separate operating point before.
 - The squarer cell writes M3 and M4 as drawn, two 3/4 um devices in parallel each, and the replica
   builds its triode part from the same 3/4 um unit: six strings of three in series, W/L 1.5 and
   nine times the core's area as before (tools/replica_netlist.py, `make replica`).

@@ -65,3 +65,40 @@ Not foreseen by the plan: each BOTA carries 2.5 % of gain. The end-node device o
 ## Sizing from the tables
 - Offset: the CCI is rebuilt so that no NMOS mirror carries the product into vt and the squarer drains hang on common-gate inputs; the zero-level current comes from the core itself (note conveyor-common-gate).
 - Gain: the servo's sense path is reworked along the plan's Budgets section, and the BOTA end-node device and sink get the matching that their gain share asks for.
+
+## As built, offset (tt, schematic, one sigma, % FS)
+`python3 tools/contributors.py offset -j 2` at commit 52abed6 (the conveyor with common-gate
+inputs, the reworked BOTA output stage, the servo sense path of the matching revision). The run
+reads the cells' schematics, so the core's wiring is not in it.
+
+| group | share |
+|---|---|
+| conveyor, A and B branch (D1 and its output unit) | 0.430 |
+| squaring pair, each of the four squarers | 0.335 |
+| conveyor, zero-level sink | 0.256 |
+| conveyor, C and D branch (D2 and its copy) | 0.248 |
+| conveyor, standing-current sources | 0.176 |
+| reference output units | 0.161 |
+| reference OTA | 0.133 |
+| filter OTA1 mirror load | 0.098 |
+| buffer feedback pair | 0.093 |
+| filter transresistance | 0.092 |
+| BOTA tails, each BOTA | 0.073 |
+| BOTA sinks, each side of each BOTA | 0.054 |
+| by block: conveyor 0.59, each squarer 0.34, reference 0.23, filter OTA1 0.14, buffer 0.13, each BOTA 0.11, buffer amplifier 0.09, filter 0.09; servo and replicas 0.00 | |
+| total | 0.962 |
+
+The largest single device is the conveyor's output unit xm3 (0.33 % FS), then the upper halves of
+the squaring pairs (0.21 % each). The offset bench with 30 fixed-seed samples on the extracted
+core (`signoff sim signoff/pilwatt.toml offset --corner C -j 3`) gives:
+
+| corner | mean, % FS | sigma, % FS | mean +- 3 sigma, % FS | row, within +-5 % FS |
+|---|---|---|---|---|
+| tt | +0.56 | 0.91 | -2.17 to +3.29 | met |
+| slow | +0.08 | 0.83 | -2.42 to +2.58 | met |
+| fast | +0.69 | 0.67 | -1.33 to +2.71 | met |
+
+The contributor total (0.96 % FS) and the sampled sigma at tt (0.91 % FS) agree within the
+13 % uncertainty of a 30-sample sigma. The first cut's 2.06 % FS became 0.96 % FS: the conveyor
+went from 1.71 to 0.59 and the BOTAs from 0.43 to 0.11 each, while the squaring pairs stayed at
+128 um2 a side and now lead after the conveyor.
