@@ -149,9 +149,9 @@ with mismatch. These cases went into the matching and layout work.
      - major
      - Every loop bench keeps the operating point of each of its two AC analyses and prints I_ref
        and vg from it, and the post script gives no figure when either lies outside their
-       windows. On the extracted core one such analysis was seen to land in the reference's
-       zero-current state, so every operating point now comes from a ramped pseudo-transient
-       (note extracted-float-nets).
+       windows. On the extracted core a scratch deck whose Newton converged had one such
+       analysis in the reference's zero-current state, and the check refused it (note
+       extracted-float-nets).
      - Loop rows at every corner; tests/test_post.py, loop records away from their operating
        point in either analysis and records without their state
    * - bota_loop at slow with a 1.4 V input common mode gives no figure.
