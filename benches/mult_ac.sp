@@ -2,7 +2,7 @@ pilwatt mult_ac: product current from either input, the other at full-scale DC
 .include cells/pilwatt.sp
 .include cells/mult_core.sp
 .include cells/replica.sp
-.option method=gear reltol=1e-4 itl1=1000
+.option method=gear reltol=1e-4 itl1=1000 keepopinfo
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -31,18 +31,22 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton and its stepping miss the operating point at the cold corner and at some mismatch samples
-* on the extracted core, so a 3 ms pseudo-transient in 0.5 us steps follows, with the sources ramped
-* over its first 1 ms as in a power-up. Skipping Newton left the pseudo-transient alone, which
-* stopped on a too small timestep at tt, -40 C.
-optran 1 1 1 0.5u 3m 1m
+* The operating point comes from a 3 ms pseudo-transient in 0.5 us steps with the sources ramped
+* over its first 1 ms, as in a power-up. Newton and its stepping are skipped: on the extracted core
+* they failed at the cold corner, and where they converged they could land away from the servo's
+* operating state (vg 1.77 V in servo_loop at slow).
+optran 0 0 0 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
-save vprobe#branch
+save vprobe#branch v(xdut.xref.vr) v(servo_tie)
 ac dec 20 10k 500meg
 let i_re = real(i(vprobe))
 let i_im = imag(i(vprobe))
 wrdata mult_ac_x.dat i_re i_im
+setplot op1
+let iref = v(xdut.xref.vr) / 120k
+let vg = v(servo_tie)
+wrdata mult_ac_x_state.dat iref vg
 alter vx dc = 0.5
 alter vx acmag = 0
 alter vy dc = 0
@@ -51,5 +55,9 @@ ac dec 20 10k 500meg
 let i_re = real(i(vprobe))
 let i_im = imag(i(vprobe))
 wrdata mult_ac_y.dat i_re i_im
+setplot op2
+let iref = v(xdut.xref.vr) / 120k
+let vg = v(servo_tie)
+wrdata mult_ac_y_state.dat iref vg
 .endc
 .end

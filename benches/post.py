@@ -10,9 +10,10 @@ import measure
 
 # OPERATING WINDOWS
 # A record whose reference or servo is outside these ranges is not in its operating state,
-# so it gives no figure.
+# so it gives no figure. vg runs from about 2.2 V (ff, 125 C) to 2.67 V (ss, -40 C); Newton
+# found a servo_loop operating point at 1.77 V at slow, with the servo out of regulation.
 IREF_UA = (8.0, 12.0)
-VG_V = (1.6, 3.3)
+VG_V = (2.0, 3.0)
 STARTUP_FINAL_V = (2.22, 2.38)
 
 
@@ -32,6 +33,12 @@ def check_state(iref_ua, vg):
         raise measure.MeasureError(f"reference current {iref_ua:.3g} uA is outside {IREF_UA} uA")
     if not VG_V[0] <= vg <= VG_V[1]:
         raise measure.MeasureError(f"servo output vg {vg:.3g} V is outside {VG_V} V")
+
+
+def state_of(path):
+    """Check the operating state that an AC analysis was taken at; a record outside it fails."""
+    state = measure.read_table(path, ["scale", "iref", "vg"])
+    check_state(1e6 * state["iref"][0], state["vg"][0])
 
 
 # BENCHES
@@ -62,6 +69,8 @@ def offset(folder):
 def mult_ac(folder, bench="mult_ac"):
     corners = []
     for source in ("x", "y"):
+        if bench == "mult_ac":
+            state_of(folder / f"{bench}_{source}_state.dat")
         table = measure.read_table(folder / f"{bench}_{source}.dat", ["freq", "real", "imag"])
         corner = measure.f3db(table["freq"], np.hypot(table["real"], table["imag"])) / 1e6
         emit(f"f3db_{source}_mhz", corner)
@@ -79,6 +88,7 @@ def core_ac(folder):
 
 
 def lpf_ac(folder):
+    state_of(folder / "lpf_ac_state.dat")
     table = measure.read_table(folder / "lpf_ac.dat", ["freq", "real", "imag"])
     emit("f3db_khz", measure.f3db(table["freq"], np.hypot(table["real"], table["imag"])) / 1e3)
 

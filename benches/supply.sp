@@ -28,11 +28,11 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton and its stepping miss the operating point at the cold corner and at some mismatch samples
-* on the extracted core, so a 3 ms pseudo-transient in 0.5 us steps follows, with the sources ramped
-* over its first 1 ms as in a power-up. Skipping Newton left the pseudo-transient alone, which
-* stopped on a too small timestep at tt, -40 C.
-optran 1 1 1 0.5u 3m 1m
+* The operating point comes from a 3 ms pseudo-transient in 0.5 us steps with the sources ramped
+* over its first 1 ms, as in a power-up. Newton and its stepping are skipped: on the extracted core
+* they failed at the cold corner, and where they converged they could land away from the servo's
+* operating state (vg 1.77 V in servo_loop at slow).
+optran 0 0 0 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
 save vdd#branch v(xdut.vg) v(xdut.x1.xref.vr)

@@ -37,8 +37,8 @@ rload vout 0 1meg
 .control
 * Newton and its stepping miss the operating point at the cold corner and at some mismatch samples
 * on the extracted core, so a 3 ms pseudo-transient in 0.5 us steps follows, with the sources ramped
-* over its first 1 ms as in a power-up. Skipping Newton left the pseudo-transient alone, which
-* stopped on a too small timestep at tt, -40 C.
+* over its first 1 ms as in a power-up. Newton can land away from the servo's operating state, so
+* the post script checks I_ref and vg over the whole grid.
 optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames

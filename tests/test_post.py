@@ -116,7 +116,7 @@ def test_bota_loop_reports_the_worse_record(tmp_path, second_poles):
     assert figures["iref_bota_pos_ua"][0] == pytest.approx(10.0)
 
 
-@pytest.mark.parametrize("iref, vg", [(0.0, 2.4), (10e-6, 0.3), (10e-6, 3.5)])
+@pytest.mark.parametrize("iref, vg", [(0.0, 2.4), (10e-6, 0.3), (10e-6, 1.77), (10e-6, 3.5)])
 def test_loop_away_from_its_operating_point_gives_no_figure(tmp_path, iref, vg):
     write_loop(tmp_path, "servo", 1e6, iref=iref, vg=vg)
     code, figures, error = run_post("servo_loop", tmp_path)
@@ -153,3 +153,38 @@ def test_loop_without_its_second_state_record_gives_no_figure(tmp_path):
 def test_unknown_bench_is_refused(tmp_path):
     code, _, _ = run_post("nonsense", tmp_path)
     assert code == 2
+
+
+def write_ac(path, name, corner_hz, iref=10e-6, vg=2.4):
+    freq = np.logspace(1, 8, 281)
+    response = 1.0 / (1.0 + 1j * freq / corner_hz)
+    write(path / f"{name}.dat", ["freq", "real", "imag"], np.column_stack([freq, response.real, response.imag]))
+    write(path / f"{name}_state.dat", ["vdd", "iref", "vg"], [[3.3, iref, vg]])
+
+
+def test_mult_ac_reports_the_lower_corner(tmp_path):
+    write_ac(tmp_path, "mult_ac_x", 8e6)
+    write_ac(tmp_path, "mult_ac_y", 6e6)
+    code, figures, _ = run_post("mult_ac", tmp_path)
+    assert code == 0
+    assert figures["f3db_mhz"][0] == pytest.approx(6.0, rel=0.02)
+
+
+def test_mult_ac_away_from_its_operating_point_gives_no_figure(tmp_path):
+    write_ac(tmp_path, "mult_ac_x", 8e6)
+    write_ac(tmp_path, "mult_ac_y", 6e6, vg=1.77)
+    code, figures, error = run_post("mult_ac", tmp_path)
+    assert code == 1
+    assert "f3db_mhz" not in figures
+    assert "no figure" in error
+
+
+def test_lpf_ac_corner_and_its_state(tmp_path):
+    write_ac(tmp_path, "lpf_ac", 10e3)
+    code, figures, _ = run_post("lpf_ac", tmp_path)
+    assert code == 0
+    assert figures["f3db_khz"][0] == pytest.approx(10.0, rel=0.02)
+    write_ac(tmp_path, "lpf_ac", 10e3, iref=0.0)
+    code, figures, _ = run_post("lpf_ac", tmp_path)
+    assert code == 1
+    assert "f3db_khz" not in figures

@@ -40,10 +40,11 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton and its stepping miss the operating point at the cold corner and on the extracted core, so a
-* 3 ms pseudo-transient in 0.5 us steps follows. The sources ramp over its first 1 ms, because without
-* the ramp it stalled on a too small timestep at slow with a 1.4 V input common mode.
-optran 1 1 1 0.5u 3m 1m
+* The operating point comes from a 3 ms pseudo-transient in 0.5 us steps. The sources ramp over its
+* first 1 ms, as in a power-up, because without the ramp it stalled on a too small timestep at slow with
+* a 1.4 V input common mode. Newton and its stepping are skipped: on the extracted core they found
+* servo_loop's operating point at slow with vg at 1.77 V, the servo out of regulation.
+optran 0 0 0 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
 save v({driving}) v({driven}) vprobe#branch v(xdut.xref.vr) v({gate})

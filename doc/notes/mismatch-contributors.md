@@ -102,3 +102,40 @@ The contributor total (0.96 % FS) and the sampled sigma at tt (0.91 % FS) agree 
 13 % uncertainty of a 30-sample sigma. The first cut's 2.06 % FS became 0.96 % FS: the conveyor
 went from 1.71 to 0.59 and the BOTAs from 0.43 to 0.11 each, while the squaring pairs stayed at
 128 um2 a side and now lead after the conveyor.
+
+## As built, gain (tt, schematic, one sigma, % of gain)
+`python3 tools/contributors.py gain -j 2` at commit 52abed6, over the four grid corners. Corner gain
+of the run 3.2384 1/V.
+
+| group | share |
+|---|---|
+| replica R1 squaring pair | 0.282 |
+| replica R0 squaring pair | 0.226 |
+| replica drain loads (the S0 mirror) | 0.186 |
+| replica R1 triode part | 0.152 |
+| servo OTA first stage | 0.130 |
+| reference output units | 0.127 |
+| replica R1 input resistors | 0.123 |
+| replica NMOS line | 0.114 |
+| replica push units | 0.100 |
+| BOTA degeneration resistor, each BOTA | 0.094 |
+| core triode part, each squarer | 0.093 |
+| replica PMOS bank | 0.089 |
+| conveyor, A and B branch | 0.077 |
+| reference OTA | 0.074 |
+| BOTA masters, each BOTA | 0.064 |
+| replica I_S | 0.061 |
+| by block: replicas 0.49, reference 0.16, servo 0.13, each BOTA 0.12, each squarer 0.10, conveyor 0.09, buffer 0.05, filter 0.04 | |
+| total | 0.603 |
+
+Not foreseen by the plan: each core squarer's triode part (0.09 % a cell), which the servo does not
+see, and the reference's output units (0.13 %), which feed the replica and the BOTAs from separate
+copies. The transfer bench with 30 fixed-seed samples on the extracted core gives:
+
+| run | mean, 1/V | sigma | mean +- 3 sigma, 1/V |
+|---|---|---|---|
+| tt, -40 C, 3.3 V (`signoff sim signoff/pilwatt.toml transfer --corner tt --at temp=-40 --at vdd=3.3`, before the replica strip change) | 3.2206 | 0.017 1/V (0.53 %) | 3.187 to 3.254 (sample extremes) |
+| slow (`make gain-mismatch-slow`, doc/gain_mismatch_slow.md), 28 of 30 samples | 3.1974 | 0.0203 1/V (0.63 %) | 3.137 to 3.258 |
+
+At slow, sample 14 found no operating point and sample 18's operating point had vg at 1.77 V,
+which the post script refuses; both are listed in signoff/pending.
