@@ -54,6 +54,32 @@ The offset trim port trim[4:0] is not built yet (see signoff/pending).
 
 ## Results
 
+The last `bash .ci/run` on a clean clone, at commit 419b1d2 (2385 s on 8 cores), ended in SIGNOFF
+FAIL for pilwatt and SIGNOFF PASS for mult_core. Every channel bench simulated the extracted core
+with the other blocks on the schematic. Failed: bota_pm and outbuf_pm at slow, where the
+operating point's pseudo-transient stopped on a too small timestep; startup_late at fast, whose
+transient stopped on a too small timestep at 716 us; and the planted start-up fault, which no
+longer turned startup_final from pass to fail. These are open, and the table below them is
+superseded where the two differ.
+
+| row | limit | worst (extracted core) | where | range over the corners |
+|---|---|---|---|---|
+| gain | 3.04 to 3.36 1/V | 3.229 1/V | slow, 27 C, 3.0 V | 3.181 to 3.229 over 27 runs |
+| linearity | at most 3 % FS | 1.544 % FS | fast | 0.257 to 1.544 |
+| offset, 30 samples | mean +- 3 sigma within +-5 % FS | -2.596 % FS | slow | -2.596 to 2.551 |
+| bandwidth | at least 5 MHz | 6.333 MHz | fast | 6.333 to 8.005 |
+| filter corner | 5 to 20 kHz | 8.27 kHz | slow | 8.27 to 11.54 |
+| servo phase margin | at least 50 deg | 69.7 deg | fast | 69.7 to 77.5 |
+| reference phase margin | at least 50 deg | 80.2 deg | fast | 80.2 to 81.5 |
+| BOTA and buffer phase margin | at least 50 deg | no figure at slow | slow | open |
+| start-up | at most 1 % FS | 2.0e-7 % FS | tt | |
+| supply current | at most 400 uA | 387.8 uA | fast | 308.7 to 387.8 |
+| function | +-6 % FS | -0.27 % FS | slow | -0.27 to 0.14 |
+| gain with 30 mismatch samples (project row) | 3.04 to 3.36 1/V | 3.155 to 3.264 1/V | tt | |
+| start-up after vref rises late (project row) | at most 1 % FS | no figure at fast | fast | open |
+
+### Earlier run, schematic core
+
 Figures from `bash .ci/run` (which runs `signoff run signoff/pilwatt.toml`) on a clean clone at
 commit ed58ba0, all on the schematic (no block is drawn yet). The worst value over the typical,
 slow and fast corners is given, with where it falls; the gain row also runs every combination
