@@ -35,10 +35,10 @@ def check_state(iref_ua, vg):
         raise measure.MeasureError(f"servo output vg {vg:.3g} V is outside {VG_V} V")
 
 
-def state_of(path):
-    """Check the operating state that an AC analysis was taken at; a record outside it fails."""
+def read_state(path):
+    """I_ref in uA and vg of the operating point that an AC analysis was taken at."""
     state = measure.read_table(path, ["scale", "iref", "vg"])
-    check_state(1e6 * state["iref"][0], state["vg"][0])
+    return 1e6 * state["iref"][0], state["vg"][0]
 
 
 # BENCHES
@@ -66,11 +66,9 @@ def offset(folder):
     emit("offset_pct", measure.offset_pct(measure.window_mean(table["time"], table["vout"], start, stop)))
 
 
-def mult_ac(folder, bench="mult_ac"):
+def product_corners(folder, bench):
     corners = []
     for source in ("x", "y"):
-        if bench == "mult_ac":
-            state_of(folder / f"{bench}_{source}_state.dat")
         table = measure.read_table(folder / f"{bench}_{source}.dat", ["freq", "real", "imag"])
         corner = measure.f3db(table["freq"], np.hypot(table["real"], table["imag"])) / 1e6
         emit(f"f3db_{source}_mhz", corner)
@@ -78,17 +76,23 @@ def mult_ac(folder, bench="mult_ac"):
     emit("f3db_mhz", min(corners))
 
 
+def mult_ac(folder):
+    # each of the two AC analyses finds its own operating point
+    for source in ("x", "y"):
+        check_state(*read_state(folder / f"mult_ac_{source}_state.dat"))
+    product_corners(folder, "mult_ac")
+
+
 def core_ac(folder):
-    state = measure.read_table(folder / "core_ac_state.dat", ["scale", "iref", "vg"])
-    iref_ua, vg = 1e6 * state["iref"][0], state["vg"][0]
+    iref_ua, vg = read_state(folder / "core_ac_state.dat")
     emit("iref_ua", iref_ua)
     emit("vg_v", vg)
     check_state(iref_ua, vg)
-    mult_ac(folder, "core_ac")
+    product_corners(folder, "core_ac")
 
 
 def lpf_ac(folder):
-    state_of(folder / "lpf_ac_state.dat")
+    check_state(*read_state(folder / "lpf_ac_state.dat"))
     table = measure.read_table(folder / "lpf_ac.dat", ["freq", "real", "imag"])
     emit("f3db_khz", measure.f3db(table["freq"], np.hypot(table["real"], table["imag"])) / 1e3)
 
@@ -98,13 +102,11 @@ def loop(folder, records):
     for record in records:
         # A margin taken away from the operating point would read as a pass. Each of the two AC
         # analyses finds its own operating point, so both are checked.
-        state = measure.read_table(folder / f"{record}_state.dat", ["scale", "iref", "vg"])
-        iref_ua, vg = 1e6 * state["iref"][0], state["vg"][0]
+        iref_ua, vg = read_state(folder / f"{record}_state.dat")
         emit(f"iref_{record}_ua", iref_ua)
         emit(f"vg_{record}_v", vg)
         check_state(iref_ua, vg)
-        state = measure.read_table(folder / f"{record}_state_current.dat", ["scale", "iref", "vg"])
-        check_state(1e6 * state["iref"][0], state["vg"][0])
+        check_state(*read_state(folder / f"{record}_state_current.dat"))
         columns = ["freq", "va_re", "va_im", "vb_re", "vb_im", "i_re", "i_im"]
         table = measure.read_table(folder / f"{record}.dat", columns)
         gain = measure.tian_loop_gain(table["va_re"] + 1j * table["va_im"],

@@ -170,9 +170,10 @@ def test_mult_ac_reports_the_lower_corner(tmp_path):
     assert figures["f3db_mhz"][0] == pytest.approx(6.0, rel=0.02)
 
 
-def test_mult_ac_away_from_its_operating_point_gives_no_figure(tmp_path):
-    write_ac(tmp_path, "mult_ac_x", 8e6)
-    write_ac(tmp_path, "mult_ac_y", 6e6, vg=1.77)
+@pytest.mark.parametrize("vg_x, vg_y", [(2.4, 1.77), (1.77, 2.4)])
+def test_mult_ac_with_either_analysis_away_from_its_operating_point_gives_no_figure(tmp_path, vg_x, vg_y):
+    write_ac(tmp_path, "mult_ac_x", 8e6, vg=vg_x)
+    write_ac(tmp_path, "mult_ac_y", 6e6, vg=vg_y)
     code, figures, error = run_post("mult_ac", tmp_path)
     assert code == 1
     assert "f3db_mhz" not in figures
