@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch
 
 # main job: the power bench at the typical corner
 demo:
@@ -45,6 +45,11 @@ crossings: layout
 gain-mismatch-slow: layout
 	$(PYTHON) tools/record_run.py doc/gain_mismatch_slow.md "Gain under mismatch at slow" -- \
 		signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 3 --out build/gain-mismatch-slow
+
+# start-up with 30 mismatch samples at tt and slow, about 20 CPU minutes, recorded with its commit
+startup-mismatch: layout
+	$(PYTHON) tools/record_run.py doc/startup_mismatch.md "Start-up under mismatch" -- \
+		signoff sim tools/startup_mismatch.toml startup --corner tt,slow --samples 30 -j 4 --out build/startup-mismatch
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:

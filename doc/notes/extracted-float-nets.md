@@ -53,3 +53,36 @@
 - The squarer cell writes M3 and M4 as drawn, two 3/4 um devices in parallel each, and the replica
   builds its triode part from the same 3/4 um unit: six strings of three in series, W/L 1.5 and
   nine times the core's area as before (tools/replica_netlist.py, `make replica`).
+
+## What failed next
+The clean-clone CI run at commit 419b1d2 (rshunt=1e10 in the configuration) gave no figure for
+bota_pm and outbuf_pm at slow (the pseudo-transient stopped on a too small timestep, "trouble
+with node vref") nor for startup_late at fast (its transient stopped at 716 us, again at vref),
+and the planted fault that ties the reference's start-up gate to vss no longer failed
+startup_final: the faulty channel reached 2.301 to 2.316 V at all three corners.
+
+## Cause
+- rshunt is a leakage path the part does not have. With the start-up gate on vss, the mirror
+  gate node pg, the OTA bias node nb and the drive node are each pulled toward ground through
+  10 GOhm; the pull on pg turns the PMOS diode on by a fraction of a nanoampere, and the
+  reference's self-biased loop grows that to its working point. The faulty deck of that run,
+  at tt, with only `rshunt=1e10` taken out of its option line and run by hand, stayed at zero
+  current for its 3 ms (vout 2.8 uV, I_ref 0.5 pA).
+- The same option made every pseudo-transient about four times slower and stopped some. By hand,
+  on copies of that run's decks with only rshunt taken out: bota_loop at slow gave all four
+  operating points in 264 s in all (74.29 and 64.00 deg, I_ref 9.998 uA, vg 2.638 V), where the
+  CI run had stopped after 524 s; outbuf_loop at slow gave its four in 332 s (89.80 and
+  84.30 deg); startup_late at fast settled at 2.3175 V in 45 s.
+- The floating nets are the bodies of the rppd strips: the wiring-capacitance extraction cuts
+  the unsalicided poly under the resistor marker into a net of its own, joined to its
+  neighbours by capacitance only. The kit's rppd model already holds the body's capacitance to
+  the substrate, so what these nets lose is only coupling to nearby wires, a few fF.
+
+## Fix
+- The configuration carries no rshunt. Newton with dynamic gmin stepping now finds the
+  transfer bench's operating point at every point that was tried: at tt with 30 mismatch
+  samples and the 9 supply and temperature points (build/try/tr30, `signoff sim
+  signoff/pilwatt.toml transfer --corner tt --samples 30`), 16 s at most for a run, none
+  through the transient fallback, where the same runs took up to 266 s with rshunt.
+- The AC, loop, supply and power benches keep their power-up pseudo-transient, which no longer
+  stops at slow.
