@@ -177,8 +177,9 @@ GDS and runs the own rule script on it. Other targets: `make layout` builds
 build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
 benches, `make replica` types out the replica cell, `make crossings` runs the benches at crossings of the corner
-ranges and records them in doc/crossings.md, and `make gain-mismatch-slow` records the transfer
-bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md.
+ranges and records them in doc/crossings.md, `make gain-mismatch-slow` records the transfer
+bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md, and `make startup-mismatch`
+records the start-up bench with 30 mismatch samples at tt and slow in doc/startup_mismatch.md.
 
 ## Tools
 
