@@ -39,7 +39,7 @@ replica:
 
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings: layout
-	$(PYTHON) tools/crossings.py -j 4
+	$(PYTHON) tools/crossings.py -j 8
 
 # gain with 30 mismatch samples at slow, about 30 CPU minutes, recorded with its commit
 gain-mismatch-slow: layout

@@ -22,9 +22,9 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton and its stepping miss the operating point at the cold corner, so a 3 ms pseudo-transient
-* in 0.5 us steps follows, with the sources ramped over its first 1 ms as in a power-up. vg and vag
-* are printed, so a run away from the servo's operating state shows.
+* Dynamic gmin stepping finds the operating point (plain Newton skipped), then source stepping,
+* then a 3 ms pseudo-transient in 0.5 us steps with the sources ramped over its first 1 ms as in
+* a power-up. vg and vag are printed, so a run away from the servo's operating state shows.
 optran 1 1 1 0.5u 3m 1m
 op
 

@@ -31,11 +31,14 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* The operating point comes from a 3 ms pseudo-transient in 0.5 us steps with the sources ramped
-* over its first 1 ms, as in a power-up. Newton and its stepping are skipped: on the extracted core
-* they failed at the cold corner, and where they converged they could land away from the servo's
-* operating state (vg 1.77 V in servo_loop at slow).
-optran 0 0 0 0.5u 3m 1m
+* Dynamic gmin stepping finds the operating point, plain Newton being skipped because the core's
+* floating resistor-body nets leave its first matrix singular; source stepping follows if it
+* fails, and then a 3 ms pseudo-transient in 0.5 us steps with the sources ramped over its first
+* 1 ms, as in a power-up. On the extracted core at ss, 125 C, 3.0 V the pseudo-transient alone ran
+* for more than 10 minutes, where gmin stepping took 6 s (doc/notes/extracted-float-nets.md).
+* Any method can land away from the channel's operating state, so the post script checks I_ref
+* and vg of each analysis.
+optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
 save vprobe#branch v(xdut.xref.vr) v(servo_tie)

@@ -35,10 +35,11 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Newton and its stepping miss the operating point at the cold corner and at some mismatch samples
-* on the extracted core, so a 3 ms pseudo-transient in 0.5 us steps follows, with the sources ramped
-* over its first 1 ms as in a power-up. Newton can land away from the servo's operating state, so
-* the post script checks I_ref and vg over the whole grid.
+* Dynamic gmin stepping finds the operating point, plain Newton being skipped because the core's
+* floating resistor-body nets leave its first matrix singular; source stepping follows if it
+* fails, and then a 3 ms pseudo-transient in 0.5 us steps with the sources ramped over its first
+* 1 ms, as in a power-up. Any method can land away from the channel's operating state, so the post
+* script checks I_ref and vg over the whole grid.
 optran 1 1 1 0.5u 3m 1m
 set wr_singlescale
 set wr_vecnames
