@@ -36,7 +36,7 @@
   sat in the reference's zero-current state (I_ref 0 uA), which the post script's state check
   refused.
 
-## Fix
+## Fix (first; rshunt and the operating-point methods are superseded below)
 - The channel's configuration sets rshunt=1e10 for every bench: 10 GOhm from each node to ground,
   at most 0.36 nA, against 62 nA in each side of the servo OTA's input pair, the smallest branch
   current of the channel. servo_loop at ss, 125 C, 3.0 V gave 74.346 deg against 74.347 deg with
@@ -84,5 +84,19 @@ startup_final: the faulty channel reached 2.301 to 2.316 V at all three corners.
   samples and the 9 supply and temperature points (build/try/tr30, `signoff sim
   signoff/pilwatt.toml transfer --corner tt --samples 30`), 16 s at most for a run, none
   through the transient fallback, where the same runs took up to 266 s with rshunt.
-- The AC, loop, supply and power benches keep their power-up pseudo-transient, which no longer
-  stops at slow.
+- Without rshunt the pseudo-transient alone still stalled elsewhere: mult_ac at ss, 125 C, 3.0 V
+  (the crossing slow_hot) ran for more than 10 minutes on its first operating point. Its deck,
+  cut down to one operating point and run by hand six ways, gave: dynamic gmin stepping first
+  (`optran 1 1 1 0.5u 3m 1m`) 6 s, I_ref 10.000 uA and vg 2.459 V; a 1 ms pseudo-transient in
+  0.1 us steps, ramped over 0.3 ms, 111 s and the same state; rshunt=1e12 or 1e10 with the 3 ms
+  pseudo-transient 200 and 185 s; the 3 ms pseudo-transient without rshunt, in 0.5 or 2 us steps,
+  not finished after 10 minutes and stopped.
+- So every bench that takes an operating point (transfer, drains, mult_ac, lpf_ac, supply, power
+  and the four loop benches) starts with dynamic gmin stepping, then source stepping, and keeps the
+  ramped pseudo-transient as the last method. In ngspice's `optran` the first three numbers are
+  "skip plain Newton", the gmin steps (1 is dynamic stepping) and the source steps (1 is
+  Gillespie's); the decks' earlier `optran 0 0 0` ran plain Newton first and then the
+  pseudo-transient, not the pseudo-transient alone as their comments said.
+- Any of these methods can land away from the channel's state; each bench's post script keeps
+  checking I_ref and vg, and `make startup-mismatch` (doc/startup_mismatch.md) shows a power-up
+  reaching the servo's state and 10 uA in all 30 mismatch samples at tt and at slow.
