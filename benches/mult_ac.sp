@@ -3,6 +3,8 @@ pilwatt mult_ac: product current from either input, the other at full-scale DC
 .include cells/mult_core.sp
 .include cells/replica.sp
 .option method=gear reltol=1e-4 itl1=1000 keepopinfo
+* input common mode, swept by the crossing runs
+.param vcm=1.2
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {vdd}
@@ -12,7 +14,7 @@ rbg bandgap vref 1k
 * INPUTS
 vx sx 0 dc 0 ac 1
 vy sy 0 dc 0.5 ac 0
-vcm cm 0 1.2
+vcm cm 0 {vcm}
 exp xp cm sx 0 0.5
 exn xn cm sx 0 -0.5
 eyp yp cm sy 0 0.5
