@@ -23,9 +23,9 @@ rload vout 0 1meg
 
 .control
 * Dynamic gmin stepping finds the operating point (plain Newton skipped), then source stepping,
-* then a 3 ms pseudo-transient in 0.5 us steps with the sources ramped over its first 1 ms as in
-* a power-up. vg and vag are printed, so a run away from the servo's operating state shows.
-optran 1 1 1 0.5u 3m 1m
+* then a 3 ms pseudo-transient in 0.5 us steps with the sources on from its start. vg and vag are
+* printed, so a run away from the servo's operating state shows.
+optran 1 1 1 0.5u 3m 0
 op
 
 * conveyor inputs of the core, replica pair drains, the servo's drain level and the error node

@@ -100,3 +100,13 @@ startup_final: the faulty channel reached 2.301 to 2.316 V at all three corners.
 - Any of these methods can land away from the channel's state; each bench's post script keeps
   checking I_ref and vg, and `make startup-mismatch` (doc/startup_mismatch.md) shows a power-up
   reaching the servo's state and 10 uA in all 30 mismatch samples at tt and at slow.
+- The clean-clone CI run at commit 39615d6 (gmin stepping first, then the pseudo-transient with
+  the sources ramped over 1 ms) gave no figure for transfer at ff, -40 C, 3.3 V and for
+  outbuf_loop at slow: gmin and source stepping failed there and the ramped pseudo-transient
+  stopped on a too small timestep. By hand, on copies of those two decks: with the sources on
+  from the start of the pseudo-transient (`optran 1 1 1 0.5u 3m 0`) both gave their figures, as
+  did bota_loop at slow, the one other run of that CI run that reached the pseudo-transient;
+  trtol=1, itl4=100, gmin=1e-10, a 5 ms pseudo-transient in 1 us steps and a 0.2 us step did not
+  help transfer. So every bench now steps its sources on. A second method inside the deck, tried
+  when the first fails, was written and dropped: the sign-off voids a run on any ngspice error,
+  so the first method's failure message alone loses the figure.
