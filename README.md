@@ -54,70 +54,56 @@ The offset trim port trim[4:0] is not built yet (see signoff/pending).
 
 ## Results
 
-The last `bash .ci/run` on a clean clone, at commit 419b1d2 (2385 s on 8 cores), ended in SIGNOFF
-FAIL for pilwatt and SIGNOFF PASS for mult_core. Every channel bench simulated the extracted core
-with the other blocks on the schematic. Failed: bota_pm and outbuf_pm at slow, where the
-operating point's pseudo-transient stopped on a too small timestep; startup_late at fast, whose
-transient stopped on a too small timestep at 716 us; and the planted start-up fault, which no
-longer turned startup_final from pass to fail. These are open, and the table below them is
-superseded where the two differ.
-
-| row | limit | worst (extracted core) | where | range over the corners |
-|---|---|---|---|---|
-| gain | 3.04 to 3.36 1/V | 3.229 1/V | slow, 27 C, 3.0 V | 3.181 to 3.229 over 27 runs |
-| linearity | at most 3 % FS | 1.544 % FS | fast | 0.257 to 1.544 |
-| offset, 30 samples | mean +- 3 sigma within +-5 % FS | -2.596 % FS | slow | -2.596 to 2.551 |
-| bandwidth | at least 5 MHz | 6.333 MHz | fast | 6.333 to 8.005 |
-| filter corner | 5 to 20 kHz | 8.27 kHz | slow | 8.27 to 11.54 |
-| servo phase margin | at least 50 deg | 69.7 deg | fast | 69.7 to 77.5 |
-| reference phase margin | at least 50 deg | 80.2 deg | fast | 80.2 to 81.5 |
-| BOTA and buffer phase margin | at least 50 deg | no figure at slow | slow | open |
-| start-up | at most 1 % FS | 2.0e-7 % FS | tt | |
-| supply current | at most 400 uA | 387.8 uA | fast | 308.7 to 387.8 |
-| function | +-6 % FS | -0.27 % FS | slow | -0.27 to 0.14 |
-| gain with 30 mismatch samples (project row) | 3.04 to 3.36 1/V | 3.155 to 3.264 1/V | tt | |
-| start-up after vref rises late (project row) | at most 1 % FS | no figure at fast | fast | open |
-
-### Earlier run, schematic core
-
-Figures from `bash .ci/run` (which runs `signoff run signoff/pilwatt.toml`) on a clean clone at
-commit ed58ba0, all on the schematic (no block is drawn yet). The worst value over the typical,
-slow and fast corners is given, with where it falls; the gain row also runs every combination
-of -40, 27 and 125 C with 3.0, 3.3 and 3.6 V at each corner. The verdict of that run was
-SIGNOFF OPEN: every failing row is in signoff/pending.
+Figures of the last `bash .ci/run` on a clean clone with an empty HOME, at commit d289ab2, 967 s
+on 8 cores. Its verdicts were SIGNOFF PASS for mult_core and SIGNOFF OPEN for pilwatt, whose one
+open row, model_agreement, waits for the model. Every channel bench simulated the extracted
+multiplier core, with the other blocks on the schematic. The worst value over the typical, slow
+and fast corners is given, with where it falls; the gain row also runs -40, 27 and 125 C with
+3.0, 3.3 and 3.6 V at each corner.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
-| gain | 3.04 to 3.36 1/V | 3.265 1/V | fast, 125 C, 3.0 V | 3.171 to 3.265 | met |
-| linearity | at most 3 % FS | 1.76 % FS | fast | 0.69 to 1.76 | met |
-| linearity, stretch | at most 1.5 % FS | 1.76 % FS | fast | 0.69 to 1.76 | missed (stretch) |
-| offset, 30 samples | mean +- 3 sigma within +-5 % FS | -7.92 % FS | slow | -7.92 to 7.56 | unmet, pending |
-| bandwidth | at least 5 MHz | 6.90 MHz | fast | 6.90 to 8.61 | met |
-| filter corner | 5 to 20 kHz | 8.27 kHz | slow | 8.27 to 11.52 | met |
-| servo phase margin | at least 50 deg | 59.9 deg | fast | 59.9 to 75.4 | met |
-| reference phase margin | at least 50 deg | 83.6 deg | fast | 83.6 to 84.8 | met |
-| BOTA phase margin | at least 50 deg | 63.6 deg | slow | 63.6 to 64.2 | met |
-| buffer phase margin | at least 50 deg | 76.7 deg | fast | 76.7 to 84.3 | met |
-| start-up, 500 us after a 10 us ramp | at most 1 % FS | 6e-9 % FS | slow | 4e-10 to 6e-9 | met |
-| supply current, 3.3 V and 27 C | at most 400 uA | 367.7 uA | ff process | 291.9 to 367.7 | met |
-| function | +-6 % FS | -1.05 % FS | fast | -1.05 to -0.16 | met |
-| function at tt | +-3 % FS | -0.58 % FS | tt | | met |
+| gain | 3.04 to 3.36 1/V | 3.227 1/V | slow, 27 C, 3.0 V | 3.181 to 3.227 over 27 runs | met |
+| linearity | at most 3 % FS | 1.545 % FS | fast | 0.257 to 1.545 | met |
+| linearity, stretch | at most 1.5 % FS | 1.545 % FS | fast | 0.257 to 1.545 | missed (stretch) |
+| offset, 30 samples | mean +- 3 sigma within +-5 % FS | 2.713 % FS | fast | -2.416 to 2.713 | met |
+| bandwidth | at least 5 MHz | 6.334 MHz | fast | 6.334 to 8.006 | met |
+| filter corner | 5 to 20 kHz | 8.28 kHz | slow | 8.28 to 11.54 | met |
+| servo phase margin | at least 50 deg | 69.7 deg | fast | 69.7 to 77.5 | met |
+| reference phase margin | at least 50 deg | 80.2 deg | fast | 80.2 to 81.5 | met |
+| BOTA phase margin | at least 50 deg | 64.0 deg | slow | 64.0 to 80.7 | met |
+| buffer phase margin | at least 50 deg | 76.6 deg | fast | 76.6 to 84.3 | met |
+| start-up, 500 us after a 10 us ramp | at most 1 % FS | 3.2e-7 % FS | fast | 4.5e-9 to 3.2e-7 | met |
+| supply current, 3.3 V and 27 C | at most 400 uA | 386.9 uA | fast | 307.8 to 386.9 | met |
+| function | +-6 % FS | 0.293 % FS | tt | -0.121 to 0.293 | met |
+| function at tt | +-3 % FS | 0.293 % FS | tt | | met |
 | model agreement | at most 2 % FS | | | | not built, pending |
 | model averaging and ripple (stretch) | 1 and 0.5 % FS | | | | not built |
 
-Rows of the project's own configuration, from the same run:
+The offset samples give one sigma of 0.76, 0.83 and 0.67 % FS at tt, slow and fast, with means
+of 0.40, 0.08 and 0.69 % FS. Rows of the project's own configuration, from the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain with 30 mismatch samples | mean +- 3 sigma within 3.04 to 3.36 1/V | 2.63 to 3.79 1/V | tt | unmet, pending |
-| start-up after a 5 ms supply ramp | at most 1 % FS | 6e-10 % FS | fast | met |
-| start-up with vref 1 ms after vdd | at most 1 % FS | 1e-8 % FS | tt | met |
-| final output after start-up | 2.22 to 2.38 V | 2.307 to 2.314 V | | met |
-| reference current after start-up | 8 to 12 uA | 10.00 to 10.01 uA | | met |
+| gain with 30 mismatch samples | mean +- 3 sigma within 3.04 to 3.36 1/V | 3.154 to 3.262 1/V | tt | met |
+| start-up after a 5 ms supply ramp | at most 1 % FS | 4.0e-7 % FS | fast | met |
+| start-up with vref 1 ms after vdd | at most 1 % FS | 4.0e-7 % FS | fast | met |
+| final output after start-up | 2.22 to 2.38 V | 2.302 to 2.317 V | | met |
+| reference current after start-up | 8 to 12 uA | 9.998 to 10.007 uA | | met |
 
 The planted fault (tests/faults/iref_startup_gate.patch, the reference start-up device's gate on
-vss) turns the start-up state rows into failures, as the sign-off's fault check requires. The
-crossing runs of the transfer and BOTA loop benches are in doc/crossings.md.
+vss) turns startup_final into a failure at tt and slow, which the fault check needs from one
+corner. At fast (125 C) the reference comes up without its start-up device, on leakage (note
+iref-zero-state).
+
+Records made outside CI, on the extracted core:
+- doc/gain_mismatch_slow.md (`make gain-mismatch-slow`): 30 of 30 samples at slow, mean +- 3
+  sigma 3.136 to 3.254 1/V.
+- doc/startup_mismatch.md (`make startup-mismatch`): every one of 30 samples at tt and at slow
+  starts to 2.284 to 2.338 V with 9.98 to 10.02 uA of reference current.
+- doc/crossings.md (`make crossings`): 54 runs of the shortest benches at the crossings of the
+  corner ranges, all with figures and every locked row held. The stretch linearity row is missed
+  at three of them, all at 125 C (1.52 to 1.78 % FS).
 
 ## Drawn core
 
@@ -144,15 +130,15 @@ and the arrays follow from it. Each array has two rows, the second the mirror of
   between all rows of devices. The supply jumper lands on the well tie of both PMOS groups.
 
 Results of `signoff run signoff/mult_core.toml` (verdict SIGNOFF PASS) and `make rules` on the
-built layout. Capacitances and bandwidths are from the extracted layout.
+built layout, from the CI run at commit d289ab2. Capacitances and bandwidths are from the extracted layout.
 
 | check | result |
 |---|---|
 | DRC, the kit's KLayout deck | 0 errors |
-| LVS, Magic and Netgen | match, 282 devices and 14 ports |
+| LVS, Magic and Netgen | match, 290 devices and 14 ports |
 | area | 51819 um2 (152.1 by 340.8 um) |
 | wiring capacitance of the extraction | 3071 fF over all nets; on dn1 52 fF, dn2 29 fF, sum 83 fF, diff 79 fF (coupling counted on both nets) |
-| core bandwidth, core_ac | 6.51 MHz at tt, 6.79 MHz at slow, 5.87 MHz at fast, at least 5 MHz |
+| core bandwidth, core_ac | 6.74 MHz at tt, 6.99 MHz at slow, 6.09 MHz at fast, at least 5 MHz |
 | planted fault (well ties without their Via1) | caught by LVS |
 | LU.b, own script | worst 8.61 um, at most 20 um |
 | wide-metal space, own script | worst 0.32 um beside the 1 um Metal3 supply line, at least 0.24 um |
