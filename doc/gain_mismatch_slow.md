@@ -1,6 +1,6 @@
 # Gain under mismatch at slow
 
-Recorded by tools/record_run.py from `signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 3 --out build/gain-mismatch-slow` at commit 65e3f81 with uncommitted changes. The run finished with exit status 0.
+Recorded by tools/record_run.py from `signoff sim signoff/pilwatt.toml transfer --corner slow --samples 30 -j 3 --out build/gain-mismatch-slow` at commit 6f2cad1. The run finished with exit status 0.
 
 ```
 transfer slow temp=-40 vdd=3.0: gain=3.204, linearity_pct=0.25712, vg_max_v=2.6377, vt_min_v=0.65223, vt_max_v=1.4306

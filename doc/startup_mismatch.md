@@ -1,6 +1,6 @@
 # Start-up under mismatch
 
-Recorded by tools/record_run.py from `signoff sim tools/startup_mismatch.toml startup --corner tt,slow --samples 30 -j 4 --out build/startup-mismatch` at commit 77cc644 with uncommitted changes. The run finished with exit status 0.
+Recorded by tools/record_run.py from `signoff sim tools/startup_mismatch.toml startup --corner tt,slow --samples 30 -j 4 --out build/startup-mismatch` at commit 6f2cad1 with uncommitted changes. The run finished with exit status 0.
 
 ```
 startup tt: final_v=2.3116, iref_ua=10.002, vg_v=2.4672, settle_err_pct=6.8157e-08
