@@ -156,8 +156,9 @@ with mismatch. These cases went into the matching and layout work.
        point in either analysis and records without their state
    * - bota_loop at slow with a 1.4 V input common mode gives no figure.
      - major
-     - The loop benches settle their operating point with a pseudo-transient whose sources ramp
-       over 1 ms. The reworked BOTA gives 65.5 deg there.
+     - The loop benches find their operating point by dynamic gmin stepping first, with a
+       pseudo-transient behind it (note extracted-float-nets). The reworked BOTA gives 65.1 deg
+       there on the extracted core.
      - Crossing runs of bota_loop at 1.0 and 1.4 V at slow (``make crossings``, doc/crossings.md)
    * - Crossings covered only transfer and bota_loop.
      - major
