@@ -22,9 +22,9 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Dynamic gmin stepping finds the operating point (plain Newton skipped), then source stepping,
-* then a 3 ms pseudo-transient in 0.5 us steps with the sources on from its start. vg and vag are
-* printed, so a run away from the servo's operating state shows.
+* OPERATING POINT
+* gmin stepping, then source stepping, then a pseudo-transient. Its sources are not ramped,
+* because a 1 ms ramp stalled at ff, -40 C (doc/notes/extracted-float-nets.md).
 optran 1 1 1 0.5u 3m 0
 op
 

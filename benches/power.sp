@@ -29,13 +29,9 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-* Dynamic gmin stepping finds the operating point, plain Newton being skipped because the core's
-* floating resistor-body nets leave its first matrix singular; source stepping follows if it
-* fails, and then a 3 ms pseudo-transient in 0.5 us steps with the sources on from its start.
-* With the sources ramped over 1 ms instead, the pseudo-transient stopped on a too small
-* timestep at ff, -40 C, 3.3 V and in outbuf_loop at slow (doc/notes/extracted-float-nets.md).
-* Any method can land away from the channel's operating state, so the post script checks I_ref
-* and vg.
+* OPERATING POINT
+* gmin stepping, then source stepping, then a pseudo-transient. Its sources are not ramped,
+* because a 1 ms ramp stalled at ff, -40 C (doc/notes/extracted-float-nets.md).
 optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames
