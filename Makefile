@@ -1,7 +1,7 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench
 
 # main job: the power bench at the typical corner
 demo:
@@ -32,6 +32,9 @@ gmid:
 
 loop-benches:
 	$(PYTHON) tools/loop_benches.py
+
+trim-bench:
+	$(PYTHON) tools/trim_sweep_bench.py
 
 # replica squarers from the core squarer's units
 replica:

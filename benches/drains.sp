@@ -17,7 +17,7 @@ ryp cm vyp 2k
 ryn cm vyn 2k
 
 * CHANNEL AND LOAD
-xdut vdd 0 vxp vxn vyp vyn vref vout pilwatt
+xdut vdd 0 vxp vxn vyp vyn vref vout 0 0 0 0 0 pilwatt
 cload vout 0 10p
 rload vout 0 1meg
 

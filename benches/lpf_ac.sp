@@ -23,7 +23,7 @@ ryp yp vyp 2k
 ryn yn vyn 2k
 
 * CHANNEL AND LOAD
-xdut vdd 0 vxp vxn vyp vyn vref vout pilwatt
+xdut vdd 0 vxp vxn vyp vyn vref vout 0 0 0 0 0 pilwatt
 cload vout 0 10p
 rload vout 0 1meg
 

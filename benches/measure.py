@@ -215,3 +215,90 @@ def power_error_pct(time, vout, vx, vy, start, stop, gain=TYPICAL_GAIN,
     measured = window_mean(time, vout, start, stop)
     ideal = zero_level + gain * power
     return measured, ideal, 100.0 * (measured - ideal) / full_scale
+
+
+# OFFSET TRIM
+
+TRIM_CODES = 32
+TRIM_SIGN = 0b10000     # set: the code lowers vout
+
+
+def trim_value(code):
+    """Signed trim value of a 5-bit sign-magnitude code."""
+    if not 0 <= code < TRIM_CODES:
+        raise MeasureError(f"trim code {code} is not a 5-bit code")
+    magnitude = code & 0b01111
+    return -magnitude if code & TRIM_SIGN else magnitude
+
+
+def trim_codes(pins, threshold):
+    """Code at each time point from the five pin voltages, trim4 first."""
+    if len(pins) != 5:
+        raise MeasureError(f"{len(pins)} trim pins, expected 5")
+    code = np.zeros(np.asarray(pins[0]).size, dtype=int)
+    for pin in pins:
+        pin = np.asarray(pin, dtype=float)
+        _finite(pin)
+        code = 2 * code + (pin > threshold)
+    return code
+
+
+def trim_levels(time, vout, pins, threshold, tail):
+    """Settled output of every code: the mean of vout over the last tail seconds that each code is held.
+
+    Every one of the 32 codes must be held once, for at least three tails.
+    """
+    time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
+    _finite(time, vout)
+    code = trim_codes(pins, threshold)
+    edges = np.nonzero(np.diff(code))[0] + 1
+    starts = np.concatenate([[0], edges])
+    stops = np.concatenate([edges, [code.size]])
+    levels = {}
+    for start, stop in zip(starts, stops):
+        begin, end = time[start], time[stop - 1]
+        if end - begin < tail:
+            continue            # a pin edge passing the threshold between two codes
+        if end - begin < 3 * tail:
+            raise MeasureError(f"code {code[start]:05b} is held only {end - begin:g} s")
+        if code[start] in levels:
+            raise MeasureError(f"code {code[start]:05b} is held twice")
+        levels[int(code[start])] = window_mean(time, vout, end - tail, end)
+    missing = sorted(set(range(TRIM_CODES)) - set(levels))
+    if missing:
+        raise MeasureError(f"codes never held: {', '.join(f'{c:05b}' for c in missing)}")
+    return levels
+
+
+def trim_figures(levels, full_scale=FULL_SCALE_V):
+    """Step, range and monotonicity of a trim sweep, in percent of full scale.
+
+    Steps run between adjacent signed values from -15 to +15: -1 to zero is taken to 10000,
+    zero to +1 from 00000, and the two neutral codes are compared on their own.
+    """
+    missing = sorted(set(range(TRIM_CODES)) - set(levels))
+    if missing:
+        raise MeasureError(f"codes without a level: {', '.join(f'{c:05b}' for c in missing)}")
+    scale = 100.0 / full_scale
+    down = [levels[TRIM_SIGN | magnitude] for magnitude in range(15, 0, -1)] + [levels[TRIM_SIGN]]
+    up = [levels[0]] + [levels[magnitude] for magnitude in range(1, 16)]
+    steps = scale * np.concatenate([np.diff(down), np.diff(up)])
+    return {
+        "step_max_pct": float(steps.max()),
+        "step_min_pct": float(steps.min()),
+        "range_up_pct": scale * (levels[15] - levels[0]),
+        "range_down_pct": scale * (levels[0] - levels[TRIM_SIGN | 15]),
+        "wrong_steps": int(np.count_nonzero(steps <= 0)),
+        "neutral_gap_pct": scale * abs(levels[TRIM_SIGN] - levels[0]),
+    }
+
+
+def trim_choice(records, zero_level=ZERO_LEVEL_V, full_scale=FULL_SCALE_V):
+    """The (code, vout) pair nearest the zero level, and its distance from it in percent of full scale."""
+    if not records:
+        raise MeasureError("no trim records")
+    for code, vout in records:
+        trim_value(code)
+        _finite(np.asarray([vout], dtype=float))
+    code, vout = min(records, key=lambda record: abs(record[1] - zero_level))
+    return code, vout, 100.0 * (vout - zero_level) / full_scale

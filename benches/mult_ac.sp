@@ -27,7 +27,7 @@ ryn yn vyn 2k
 * CHANNEL AND LOAD
 * the product current is read between the core output and the vt node, with R_T, C_T
 * and the filter input in place
-xdut vdd 0 vxp vxn vyp vyn vref vout servo_tie servo_tie iref_tie iref_tie bota_tie bota_tie vout product vt pilwatt_open
+xdut vdd 0 vxp vxn vyp vyn vref vout servo_tie servo_tie iref_tie iref_tie bota_tie bota_tie vout product vt 0 0 0 0 0 pilwatt_open
 vprobe product vt 0
 cload vout 0 10p
 rload vout 0 1meg

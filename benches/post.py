@@ -180,6 +180,35 @@ def power(folder):
     emit("error_pct", error)
 
 
+def trim_sweep(folder):
+    table = measure.read_table(folder / "trim_sweep.dat",
+                               ["time", "vout", "trim4", "trim3", "trim2", "trim1", "trim0", "vg", "iref"])
+    check_state(1e6 * table["iref"].min(), table["vg"].min())
+    check_state(1e6 * table["iref"].max(), table["vg"].max())
+    pins = [table[name] for name in ("trim4", "trim3", "trim2", "trim1", "trim0")]
+    levels = measure.trim_levels(table["time"], table["vout"], pins, 0.5 * max(pin.max() for pin in pins), 20e-6)
+    for name, value in measure.trim_figures(levels).items():
+        emit(name, value)
+
+
+def trim_search(folder):
+    # the untrimmed code, the full positive code, the nearest code and its neighbour
+    records = []
+    for number in range(1, 5):
+        table = measure.read_table(folder / f"trim_search_{number}.dat", ["scale", "code", "vout", "vg", "iref"])
+        check_state(1e6 * table["iref"][0], table["vg"][0])
+        code = table["code"][0]
+        if code != round(code):
+            raise measure.MeasureError(f"record {number} holds code {code:g}")
+        records.append((int(round(code)), table["vout"][0]))
+    emit("untrimmed_pct", measure.offset_pct(records[0][1]))
+    emit("step_pct", (measure.offset_pct(records[1][1]) - measure.offset_pct(records[0][1])) / 15)
+    code, _, trimmed = measure.trim_choice(records)
+    emit("code", code)
+    emit("value", measure.trim_value(code))
+    emit("trimmed_pct", trimmed)
+
+
 BENCHES = {
     "transfer": transfer,
     "offset": offset,
@@ -195,6 +224,8 @@ BENCHES = {
     "startup_late": startup_valid,
     "supply": supply,
     "power": power,
+    "trim_sweep": trim_sweep,
+    "trim_search": trim_search,
 }
 
 

@@ -1,4 +1,4 @@
-.subckt iref vdd vss vref drive gate ib_bota_x ib_bota_y ib_replica ib_servo ib_filter ib_buffer ib_core
+.subckt iref vdd vss vref drive gate ib_bota_x ib_bota_y ib_replica ib_servo ib_filter ib_buffer ib_core ib_trim
 
 * REFERENCE RESISTOR
 xrr1 vr rr1 vss rppd w=2u l=77.3u
@@ -47,6 +47,8 @@ xro6 vdd so6 vss rppd w=2u l=618u
 xmo6 ib_buffer pg so6 so6 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xro7 vdd so7 vss rppd w=2u l=618u
 xmo7 ib_core pg so7 so7 sg13_hv_pmos w=40u l=8u ng=4
+xro8 vdd so8 vss rppd w=0.5u l=618u ; 321 kOhm, the units' 0.4 V at a quarter of their current
+xmo8 ib_trim pg so8 so8 sg13_hv_pmos w=5u l=4u ; quarter unit, 1.25 uA
 
 * OTA BIAS
 xrb vdd sb vss rppd w=1u l=618u

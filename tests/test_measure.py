@@ -266,3 +266,105 @@ def test_read_table_refuses_garbled_data(tmp_path, text):
     path.write_text(text)
     with pytest.raises(measure.MeasureError):
         measure.read_table(path, ["time", "vout"])
+
+
+# OFFSET TRIM
+
+HOLD = 120e-6
+
+
+def sweep_record(level_of_value, samples=60):
+    """A trim sweep in the bench's order, with each pin at 0 or 3.3 V and vout at its level."""
+    order = [0b10000 | m for m in range(15, 0, -1)] + [0b10000, 0] + list(range(1, 16))
+    time, vout, pins = [], [], [[] for _ in range(5)]
+    for index, code in enumerate(order):
+        for instant in np.linspace(index * HOLD, (index + 1) * HOLD, samples, endpoint=False):
+            time.append(instant)
+            vout.append(level_of_value(measure.trim_value(code)))
+            for bit in range(5):
+                pins[4 - bit].append(3.3 if code >> bit & 1 else 0.0)
+    return np.array(time), np.array(vout), [np.array(pin) for pin in pins]
+
+
+def test_trim_values_of_sign_magnitude_codes():
+    assert measure.trim_value(0b00000) == 0
+    assert measure.trim_value(0b10000) == 0
+    assert measure.trim_value(0b01111) == 15
+    assert measure.trim_value(0b10011) == -3
+    with pytest.raises(measure.MeasureError):
+        measure.trim_value(32)
+
+
+def test_trim_sweep_of_a_known_step():
+    time, vout, pins = sweep_record(lambda value: 1.5 + 0.0028 * value)
+    levels = measure.trim_levels(time, vout, pins, 1.65, 20e-6)
+    figures = measure.trim_figures(levels)
+    assert figures["step_max_pct"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["step_min_pct"] == pytest.approx(0.35, rel=1e-6)
+    assert figures["range_up_pct"] == pytest.approx(5.25, rel=1e-6)
+    assert figures["range_down_pct"] == pytest.approx(5.25, rel=1e-6)
+    assert figures["wrong_steps"] == 0
+    assert figures["neutral_gap_pct"] == pytest.approx(0.0, abs=1e-9)
+
+
+def test_trim_sweep_of_a_reversed_direction():
+    time, vout, pins = sweep_record(lambda value: 1.5 - 0.0028 * value)
+    figures = measure.trim_figures(measure.trim_levels(time, vout, pins, 1.65, 20e-6))
+    assert figures["wrong_steps"] == 30
+    assert figures["range_up_pct"] == pytest.approx(-5.25, rel=1e-6)
+    assert figures["range_down_pct"] == pytest.approx(-5.25, rel=1e-6)
+
+
+@pytest.mark.parametrize("value", [-8, 8])
+def test_trim_sweep_finds_one_double_step_on_either_side(value):
+    def level(code_value):
+        extra = 0.0028 if (code_value >= value if value > 0 else code_value <= value) else 0.0
+        return 1.5 + 0.0028 * code_value + (extra if value > 0 else -extra)
+    time, vout, pins = sweep_record(level)
+    figures = measure.trim_figures(measure.trim_levels(time, vout, pins, 1.65, 20e-6))
+    assert figures["step_max_pct"] == pytest.approx(0.70, rel=1e-6)
+    assert figures["step_min_pct"] == pytest.approx(0.35, rel=1e-6)
+
+
+def test_trim_sweep_counts_a_step_the_wrong_way():
+    def level(value):
+        return 1.5 + 0.0028 * (value if value != 4 else 2)
+    time, vout, pins = sweep_record(level)
+    figures = measure.trim_figures(measure.trim_levels(time, vout, pins, 1.65, 20e-6))
+    assert figures["wrong_steps"] == 1
+
+
+def test_trim_sweep_with_a_missing_code_fails():
+    time, vout, pins = sweep_record(lambda value: 1.5 + 0.0028 * value)
+    keep = time < 31 * HOLD
+    with pytest.raises(measure.MeasureError):
+        measure.trim_levels(time[keep], vout[keep], [pin[keep] for pin in pins], 1.65, 20e-6)
+
+
+def test_trim_sweep_with_a_stuck_pin_fails():
+    time, vout, pins = sweep_record(lambda value: 1.5 + 0.0028 * value)
+    pins[0] = np.zeros_like(pins[0])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_levels(time, vout, pins, 1.65, 20e-6)
+
+
+@pytest.mark.parametrize("records", [
+    [(0, 1.5060), (15, 1.5480), (0b10010, 1.4995), (0b10011, 1.4970)],
+    [(0, 1.5060), (15, 1.5480), (0b10011, 1.4970), (0b10010, 1.4995)],
+])
+def test_trim_choice_takes_the_nearest_in_either_order(records):
+    code, vout, trimmed = measure.trim_choice(records)
+    assert code == 0b10010
+    assert trimmed == pytest.approx(-0.0625, rel=1e-6)
+
+
+def test_trim_choice_keeps_the_sign():
+    _, _, trimmed = measure.trim_choice([(0, 1.504)])
+    assert trimmed == pytest.approx(0.5, rel=1e-6)
+
+
+def test_trim_choice_without_records_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.trim_choice([])
+    with pytest.raises(measure.MeasureError):
+        measure.trim_choice([(40, 1.5)])

@@ -189,3 +189,33 @@ def test_lpf_ac_corner_and_its_state(tmp_path):
     code, figures, _ = run_post("lpf_ac", tmp_path)
     assert code == 1
     assert "f3db_khz" not in figures
+
+
+def write_search(folder, records, iref=10e-6, vg=2.4):
+    for number, (code, vout) in enumerate(records, start=1):
+        write(folder / f"trim_search_{number}.dat", ["vdd", "code", "v(vout)", "vg", "iref"],
+              [[3.3, code, vout, vg, iref]])
+
+
+def test_trim_search_reports_the_nearest_code(tmp_path):
+    write_search(tmp_path, [(0, 1.5064), (15, 1.5484), (0b10010, 1.5008), (0b10011, 1.4980)])
+    code, figures, _ = run_post("trim_search", tmp_path)
+    assert code == 0
+    assert figures["untrimmed_pct"][0] == pytest.approx(0.8, rel=1e-6)
+    assert figures["step_pct"][0] == pytest.approx(0.35, rel=1e-6)
+    assert figures["value"][0] == -2
+    assert figures["trimmed_pct"][0] == pytest.approx(0.1, rel=1e-6)
+
+
+def test_trim_search_with_a_lost_record_gives_no_figure(tmp_path):
+    write_search(tmp_path, [(0, 1.5064), (15, 1.5484), (0b10010, 1.5008)])
+    code, figures, _ = run_post("trim_search", tmp_path)
+    assert code != 0
+    assert "trimmed_pct" not in figures
+
+
+def test_trim_search_away_from_the_operating_point_gives_no_figure(tmp_path):
+    write_search(tmp_path, [(0, 1.5064), (15, 1.5484), (0b10010, 1.5008), (0b10011, 1.4980)], iref=0.0)
+    code, figures, _ = run_post("trim_search", tmp_path)
+    assert code != 0
+    assert "trimmed_pct" not in figures

@@ -186,7 +186,7 @@ rxp xp vxp 2k
 rxn xn vxn 2k
 ryp yp vyp 2k
 ryn yn vyn 2k
-xdut vdd 0 vxp vxn vyp vyn vref vout pilwatt
+xdut vdd 0 vxp vxn vyp vyn vref vout 0 0 0 0 0 pilwatt
 cload vout 0 10p
 rload vout 0 1meg
 {nodeset}

@@ -33,7 +33,7 @@ ryp yp vyp 2k
 ryn yn vyn 2k
 
 * CHANNEL AND LOAD
-{comment}xdut vdd 0 vxp vxn vyp vyn vref vout {ports} pilwatt_open
+{comment}xdut vdd 0 vxp vxn vyp vyn vref vout {ports} 0 0 0 0 0 pilwatt_open
 vprobe {driven} {driving} dc 0 ac 1
 iprobe 0 {driving} dc 0 ac 0
 cload vout 0 10p
