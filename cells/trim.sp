@@ -13,24 +13,24 @@ xip0 t0b trim0 vdd vdd sg13_hv_pmos w=2u l=0.45u
 xin0 t0b trim0 vss vss sg13_hv_nmos w=1u l=0.45u
 
 * UNIT MIRROR
-* Sixteen 1/10 um fingers against 1/80 um units set the ratio 128 by geometry, about 9.8 nA a
+* Sixteen 1/10 um fingers against 1/75 um units set the ratio 120 by geometry, about 10.4 nA a
 * unit from the 1.25 uA reference share; both sides run at the same inversion level.
 xmd ibias ibias vss vss sg13_hv_nmos w=16u l=10u ng=16
-xmu0 u0 ibias vss vss sg13_hv_nmos w=1u l=80u ; 80 um2 a unit, about 1.6 % current mismatch
-xmu1a u1 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu1b u1 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu2a u2 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu2b u2 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu2c u2 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu2d u2 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3a u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3b u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3c u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3d u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3e u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3f u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3g u3 ibias vss vss sg13_hv_nmos w=1u l=80u
-xmu3h u3 ibias vss vss sg13_hv_nmos w=1u l=80u
+xmu0 u0 ibias vss vss sg13_hv_nmos w=1u l=75u ; 75 um2 a unit, about 1.6 % current mismatch
+xmu1a u1 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu1b u1 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu2a u2 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu2b u2 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu2c u2 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu2d u2 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3a u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3b u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3c u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3d u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3e u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3f u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3g u3 ibias vss vss sg13_hv_nmos w=1u l=75u
+xmu3h u3 ibias vss vss sg13_hv_nmos w=1u l=75u
 
 * MAGNITUDE SWITCHES
 * A group that is off draws its current from vdd instead, so every unit keeps conducting and a
