@@ -24,6 +24,7 @@ vyp,vyn -> BOTA Y --+  (four squarers, CCI)  (vt 1.05 V +- 0.42 V)     (10 kHz, 
                               ^ vg, vag
 vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
         replica servo: R1 at +-I_T, R0 at zero, target I_S, two-stage Miller OTA, start-up -> vg
+trim[4:0] -> trim DAC (1.25 uA from the reference, +-15 steps of about 10 nA) -> vt
 ```
 
 | block | cell |
@@ -35,6 +36,7 @@ vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
 | multiplier core (four squarers and the conveyor) | cells/mult_core.sp |
 | replica squarers, typed out by tools/replica_netlist.py from the core's units | cells/replica.sp |
 | servo, with vag diode and start-up | cells/servo.sp |
+| offset trim DAC | cells/trim.sp |
 | averaging filter | cells/lpf.sp |
 | output buffer | cells/outbuf.sp |
 | top level, and the same channel with each loop open at a block port | cells/pilwatt.sp |
@@ -49,8 +51,11 @@ vref -> reference (OTA, R_ref 120 kOhm) -> 5 uA to every block
 | vyp, vyn | input | as vxp, vxn | sensed load current |
 | vref | input | 1.2 V | bandgap reference, gate input only |
 | vout | output | 0.6 to 2.4 V, 1.5 V at zero power | average power into 10 pF in parallel with 1 MOhm |
+| trim4 | input, static | 0 or vdd | trim direction: low raises vout, high lowers it |
+| trim3 to trim0 | input, static | 0 or vdd | trim magnitude, 0 to 15 steps, trim3 the most significant |
 
-The offset trim port trim[4:0] is not built yet (see signoff/pending).
+The trim code is sign and magnitude, so 00000 and 10000 are both neutral and a part with its trim
+pins tied to vss is untrimmed. Every channel bench ties them to vss.
 
 ## Results
 
