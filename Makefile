@@ -1,7 +1,8 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
+RUN ?= build/signoff/pilwatt
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench datasheet-plots
 
 # main job: the power bench at the typical corner
 demo:
@@ -64,3 +65,7 @@ rules: layout
 
 layout-plot: layout
 	$(PYTHON) layout/plot.py
+
+# datasheet plots in doc/plots from the build output of one sign-off run, RUN=folder for another
+datasheet-plots:
+	$(PYTHON) tools/datasheet_plots.py --run $(RUN)

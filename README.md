@@ -166,6 +166,11 @@ benches, `make replica` types out the replica cell, `make crossings` runs the be
 ranges and records them in doc/crossings.md, `make gain-mismatch-slow` records the transfer
 bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md, and `make startup-mismatch`
 records the start-up bench with 30 mismatch samples at tt and slow in doc/startup_mismatch.md.
+`make datasheet-plots` draws the datasheet plots in doc/plots with matplotlib from the build output of
+one sign-off run, build/signoff/pilwatt unless RUN names another folder, and stops with the name of
+the first input that is missing or unparsed. The plots now committed come from the CI run at commit
+e056333, which predates the trim benches, with the records of separate trim_sweep and trim_search
+runs added. They will be remade from the next full CI run.
 
 ## Tools
 
@@ -184,8 +189,8 @@ records the start-up bench with 30 mismatch samples at tt and slow in doc/startu
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
 | benches/ | ngspice decks, the post script and the measurement module |
-| tools/ | gm/ID sweep and its tables, loop-bench, replica and crossing scripts |
+| tools/ | gm/ID sweep and its tables, loop-bench, replica, crossing and datasheet-plot scripts |
 | layout/ | core layout script, its device library script, own rule script, plot |
 | signoff/ | the configuration, the locked limits and the open items |
-| doc/ | design review, crossing runs, design notes |
+| doc/ | design review, crossing runs, design notes, datasheet plots |
 | tests/ | tests of the measurement code, planted faults |
