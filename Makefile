@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RUN ?= build/signoff/pilwatt
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench datasheet-plots
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench trim-mismatch datasheet-plots
 
 # main job: the power bench at the typical corner
 demo:
@@ -54,6 +54,11 @@ gain-mismatch-slow: layout
 startup-mismatch: layout
 	$(PYTHON) tools/record_run.py doc/startup_mismatch.md "Start-up under mismatch" -- \
 		signoff sim tools/startup_mismatch.toml startup --corner tt,slow --samples 30 -j 4 --out build/startup-mismatch
+
+# the code sweep with 10 mismatch samples at tt, about 15 CPU minutes, recorded with its commit
+trim-mismatch: layout
+	$(PYTHON) tools/record_run.py doc/trim_mismatch.md "Trim sweep under mismatch" -- \
+		signoff sim signoff/pilwatt.toml trim_sweep --corner tt --samples 10 -j 3 --out build/trim-mismatch
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:
