@@ -39,7 +39,8 @@ def deck():
 .include cells/pilwatt.sp
 .include cells/mult_core.sp
 .include cells/replica.sp
-.option method=gear reltol=1e-4 itl1=1000
+* a tighter truncation bound keeps the stepping through the code edges near the reference input
+.option method=gear reltol=1e-4 itl1=1000 trtol=1
 
 * SUPPLY AND REFERENCE
 vdd vdd 0 {{vdd}}
