@@ -1,15 +1,15 @@
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch model model-linearity model-spectrum
 
 # main job: the power bench at the typical corner
 demo:
 	signoff sim signoff/pilwatt.toml power --corner tt
 
-# tests of the project's own code, the drawn core and its own rule checks, then every
-# sign-off configuration, then the open items
-check:
+# the model first, then tests of the project's own code, the drawn core and its own rule
+# checks, then every sign-off configuration, then the open items
+check: model
 	@status=0; \
 	$(PYTHON) -m pytest -q tests || status=1; \
 	$(MAKE) --no-print-directory rules || status=1; \
@@ -20,7 +20,7 @@ check:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
 pending:
@@ -50,6 +50,23 @@ gain-mismatch-slow: layout
 startup-mismatch: layout
 	$(PYTHON) tools/record_run.py doc/startup_mismatch.md "Start-up under mismatch" -- \
 		signoff sim tools/startup_mismatch.toml startup --corner tt,slow --samples 30 -j 4 --out build/startup-mismatch
+
+# Verilog-A model of the channel, compiled by OpenVAF
+model: build/model/pilwatt.osdi
+
+build/model/pilwatt.osdi: model/pilwatt.va
+	mkdir -p build/model
+	openvaf model/pilwatt.va -o $@
+
+# model linearity on a 41 x 41 grid at tt, slow and fast, parameters from block simulations at each
+model-linearity: layout model
+	$(PYTHON) tools/record_run.py doc/model_linearity.md "Model linearity on a fine grid" -- \
+		signoff sim tools/model_records.toml model_linearity --corner tt,slow,fast -j 3 --out build/model-linearity
+
+# model output spectrum over 10 ms of the power case at tt, slow and fast
+model-spectrum: layout model
+	$(PYTHON) tools/record_run.py doc/model_spectrum.md "Model output spectrum of the power case" -- \
+		signoff sim tools/model_records.toml model_spectrum --corner tt,slow,fast -j 3 --out build/model-spectrum
 
 # multiplier core GDS and its device library, from layout/mult_core.py
 layout:
