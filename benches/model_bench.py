@@ -199,8 +199,12 @@ def spectrum(time, vout, step):
     """One-sided amplitude spectrum of vout resampled on a uniform grid, Hann window."""
     time, vout = np.asarray(time, dtype=float), np.asarray(vout, dtype=float)
     measure._finite(time, vout)
-    if time.size < 16 or np.any(np.diff(time) <= 0):
-        raise measure.MeasureError("record too short for a spectrum")
+    if time.size < 16 or np.any(np.diff(time) < 0):
+        raise measure.MeasureError("record too short for a spectrum, or its time axis falls")
+
+    # steps taken at a source breakpoint can print as one time point, so repeats are dropped
+    rising = np.concatenate([[True], np.diff(time) > 0])
+    time, vout = time[rising], vout[rising]
     grid = np.arange(time[0], time[-1], step)
     samples = np.interp(grid, time, vout)
     window = np.hanning(grid.size)

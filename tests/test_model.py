@@ -188,6 +188,17 @@ def test_spectrum_finds_a_known_line():
     assert model_bench.line_amplitude(freq, amplitude, 2e6) < 1e-9
 
 
+def test_spectrum_takes_repeated_time_points_and_refuses_a_falling_axis():
+    step = 20e-9
+    time = np.arange(0, 1e-3, step)
+    vout = 1.8 + 30e-6 * np.sin(2 * math.pi * 1e6 * time)
+    repeated = np.insert(time, 500, time[500])
+    freq, amplitude = model_bench.spectrum(repeated, np.insert(vout, 500, vout[500]), step)
+    assert model_bench.line_amplitude(freq, amplitude, 1e6) == pytest.approx(30e-6, rel=0.02)
+    with pytest.raises(measure.MeasureError):
+        model_bench.spectrum(time[::-1], vout, step)
+
+
 # RECORDS AND RUNS
 
 def test_ngspice_error_in_the_log_fails():
