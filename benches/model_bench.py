@@ -259,7 +259,9 @@ def ripple(folder):
     measured, ideal, error, ripple_pct = ripple_figures(power["time"], power["vout"], power["vx"], power["vy"])
     post.emit("vout_mean_v", measured)
     post.emit("vout_ideal_v", ideal)
-    post.emit("avg_err_pct", error)
+    # the averaging row has a bar on one side only, so it holds the size of the error
+    post.emit("avg_err_signed_pct", error)
+    post.emit("avg_err_pct", abs(error))
     post.emit("ripple_pct", ripple_pct)
 
 
@@ -288,7 +290,7 @@ def output_spectrum(folder):
     post.emit("record_ms", 1e3 * (power["time"][-1] - power["time"][0]))
     post.emit("resolution_hz", freq[1])
     post.emit("vout_mean_v", measured)
-    post.emit("avg_err_pct", error)
+    post.emit("avg_err_signed_pct", error)
     post.emit("ripple_pct", ripple_pct)
     for harmonic in (1, 2, 3):
         post.emit(f"line_{harmonic}mhz_uv", 1e6 * line_amplitude(freq, amplitude, harmonic * 1e6))

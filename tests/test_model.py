@@ -177,6 +177,8 @@ def test_ripple_figures_of_a_known_waveform():
     assert ideal == pytest.approx(1.5 + 3.2 * power, abs=1e-6)
     assert error == pytest.approx(1.0, abs=1e-3)
     assert ripple == pytest.approx(0.5, rel=1e-3)
+    _, _, error, _ = model_bench.ripple_figures(time, vout - 0.016, vx, vy)
+    assert error == pytest.approx(-1.0, abs=1e-3)
 
 
 def test_spectrum_finds_a_known_line():

@@ -46,9 +46,10 @@ run (extracted core, other blocks on the schematic). CPU time is for one corner.
 | slow | 3.1825 | 0.064 | 10.23 | 0.607 | 1.4991 | 3.2059 | 3.2042 | 0.089 | 54 |
 | fast | 3.0530 | 0.397 | 13.46 | 0.635 | 1.5046 | 3.1983 | 3.1982 | 0.083 | 53 |
 
-model_ripple (model only, 2 ms of the power case):
+model_ripple (model only, 2 ms of the power case). The row model_averaging holds the size of
+the error, avg_err_pct; its sign is printed as avg_err_signed_pct.
 
-| corner | avg_err_pct (% FS) | ripple_pct (% FS) | CPU (s) |
+| corner | avg_err_signed_pct (% FS) | ripple_pct (% FS) | CPU (s) |
 |---|---|---|---|
 | tt | 0.287 | 0.0085 | 33 |
 | slow | -0.113 | 0.0064 | 42 |
