@@ -49,6 +49,28 @@ def sweep_sources(points):
     ])
 
 
+# TRIM POINTS
+# zero input, then the full positive and the full negative code
+TRIM_VALUES = (15, -15)
+
+
+def zero_index(points):
+    index = [number for number, point in enumerate(points) if point == (0.0, 0.0)]
+    if not index:
+        raise measure.MeasureError("the walk has no point at zero input")
+    return index[0]
+
+
+def trim_tail(record, vectors, prepare=""):
+    vdd = model_params.supply()
+    lines = [f"alter vindex {zero_index(dc_points())}"]
+    for pin in (3, 2, 1, 0):
+        lines.append(f"alter vtrim{pin} {vdd!r}")
+    lines += ["op", prepare, f"wrdata {record}_trim_up.dat {vectors}", f"alter vtrim4 {vdd!r}", "op", prepare,
+              f"wrdata {record}_trim_down.dat {vectors}"]
+    return "\n".join(line for line in lines if line)
+
+
 def channel_grid_deck(points):
     return f"""pilwatt model_dc: transistor channel on the DC grid
 {model_params.channel_header()}
@@ -70,15 +92,27 @@ let vxd = v(vxp) - v(vxn)
 let vyd = v(vyp) - v(vyn)
 let iref = v(xdut.x1.xref.vr) / 120k
 wrdata channel_dc.dat vxd vyd v(vout) v(xdut.vg) iref
+{trim_tail("channel", "v(vout) v(xdut.vg) iref", "let iref = v(xdut.x1.xref.vr) / 120k")}
 .endc
 .end
 """
 
 
 MODEL = """
+* TRIM PINS
+vtrim4 p4 0 0
+rtrim4 p4 trim4 2k
+vtrim3 p3 0 0
+rtrim3 p3 trim3 2k
+vtrim2 p2 0 0
+rtrim2 p2 trim2 2k
+vtrim1 p1 0 0
+rtrim1 p1 trim1 2k
+vtrim0 p0 0 0
+rtrim0 p0 trim0 2k
+
 * MODEL AND LOAD
-* trim pins on vss, the neutral code
-nmodel vdd 0 vxp vxn vyp vyn vref vout 0 0 0 0 0 pilwatt_model
+nmodel vdd 0 vxp vxn vyp vyn vref vout trim4 trim3 trim2 trim1 trim0 pilwatt_model
 cload vout 0 10p
 rload vout 0 1meg
 """
@@ -99,7 +133,7 @@ ryn yn vyn 2k
 """
 
 
-def model_grid_deck(parameters, points, record):
+def model_grid_deck(parameters, points, record, trim=False):
     return f"""pilwatt model on a DC grid
 {parameters.model_card()}
 .option reltol=1e-6 vntol=1e-9
@@ -119,6 +153,7 @@ dc vindex 0 {len(points) - 1} 1
 let vxd = v(vxp) - v(vxn)
 let vyd = v(vyp) - v(vyn)
 wrdata {record}.dat vxd vyd v(vout)
+{trim_tail(record, "v(vout)") if trim else ""}
 .endc
 .end
 """
@@ -176,9 +211,9 @@ def check_inputs(first, second, tolerance=1e-9):
             raise measure.MeasureError("model and channel records are not on the same inputs")
 
 
-def check_model(parameters, vx, vy, vout, tolerance=1e-5):
+def check_model(parameters, vx, vy, vout, trim=0, tolerance=1e-5):
     """The compiled model must follow its own equations, or its parameters did not reach it."""
-    expected = parameters.dc(vx, vy)
+    expected = parameters.dc(vx, vy, trim)
     if np.max(np.abs(np.asarray(vout) - expected)) > tolerance:
         raise measure.MeasureError("the compiled model does not follow its equations")
 
@@ -225,18 +260,28 @@ def dc(folder):
     points = dc_points()
 
     records = model_params.simulate(folder, "model_dc_channel", channel_grid_deck(points), {
-        "channel_dc": ["sweep", "vx", "vy", "vout", "vg", "iref"]})
+        "channel_dc": ["sweep", "vx", "vy", "vout", "vg", "iref"],
+        "channel_trim_up": ["scale", "vout", "vg", "iref"],
+        "channel_trim_down": ["scale", "vout", "vg", "iref"]})
     channel = records["channel_dc"]
+    channel_trim = [records[f"channel_trim_{side}"] for side in ("up", "down")]
+    for state in channel_trim:
+        post.check_state(1e6 * state["iref"][0], state["vg"][0])
     if channel["vx"].size != len(points):
         raise measure.MeasureError(f"channel record has {channel['vx'].size} points, expected {len(points)}")
     post.check_state(1e6 * channel["iref"].min(), channel["vg"].min())
     post.check_state(1e6 * channel["iref"].max(), channel["vg"].max())
 
-    records = model_params.simulate(folder, "model_dc_model", model_grid_deck(parameters, points, "model_dc"), {
-        "model_dc": ["sweep", "vx", "vy", "vout"]})
+    records = model_params.simulate(folder, "model_dc_model",
+                                    model_grid_deck(parameters, points, "model_dc", trim=True), {
+        "model_dc": ["sweep", "vx", "vy", "vout"],
+        "model_dc_trim_up": ["scale", "vout"],
+        "model_dc_trim_down": ["scale", "vout"]})
     model = records["model_dc"]
+    model_trim = [records[f"model_dc_trim_{side}"] for side in ("up", "down")]
     check_inputs((channel["vx"], channel["vy"]), (model["vx"], model["vy"]))
     check_model(parameters, model["vx"], model["vy"], model["vout"])
+    check_model(parameters, [0.0, 0.0], [0.0, 0.0], [state["vout"][0] for state in model_trim], TRIM_VALUES)
 
     grid = slice(0, 81)
     _, channel_gain, channel_linearity = measure.fit_product(channel["vx"][grid], channel["vy"][grid],
@@ -248,7 +293,11 @@ def dc(folder):
     post.emit("channel_gain", channel_gain)
     post.emit("channel_linearity_pct", channel_linearity)
     post.emit("grid_err_pct", agreement_pct(channel["vout"][grid], model["vout"][grid]))
-    post.emit("max_err_pct", agreement_pct(channel["vout"], model["vout"]))
+    channel_trim_vout = [state["vout"][0] for state in channel_trim]
+    model_trim_vout = [state["vout"][0] for state in model_trim]
+    post.emit("trim_err_pct", agreement_pct(channel_trim_vout, model_trim_vout))
+    post.emit("max_err_pct", agreement_pct(np.concatenate([channel["vout"], channel_trim_vout]),
+                                           np.concatenate([model["vout"], model_trim_vout])))
 
 
 def ripple(folder):

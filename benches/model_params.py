@@ -31,15 +31,17 @@ class Parameters:
     q_factor: float
     vout_low: float     # V
     vout_high: float    # V
+    trim_step: float    # V a code
 
     def model_card(self, name="pilwatt_model"):
         values = " ".join(f"{key}={float(value)!r}" for key, value in vars(self).items())
         return f".model {name} pilwatt {values}"
 
-    def dc(self, vx, vy):
-        """Settled model output inside its range, trim neutral."""
+    def dc(self, vx, vy, trim=0):
+        """Settled model output inside its range, at a signed trim value."""
         vx, vy = np.asarray(vx, dtype=float), np.asarray(vy, dtype=float)
         level = self.v_zero + self.gain * vx * vy + self.quad * vx * vy * (vx * vx + vy * vy)
+        level = level + np.asarray(trim, dtype=float) * self.trim_step
         return np.clip(level, self.vout_low, self.vout_high)
 
 
@@ -111,6 +113,16 @@ def low_pass_corner(freq, response):
     f0 = math.exp(log_freq[0] + share * (log_freq[1] - log_freq[0]))
     gain = math.exp(log_gain[0] + share * (log_gain[1] - log_gain[0]))
     return f0, gain / abs(reference), abs(reference)
+
+
+def trim_steps(zero, up, down, codes=15):
+    """Output step a trim code from the full positive and full negative codes; returns (up, down, mean)."""
+    for value in (zero, up, down):
+        measure._finite(np.asarray([value], dtype=float))
+    step_up, step_down = (up - zero) / codes, (zero - down) / codes
+    if step_up <= 0 or step_down <= 0:
+        raise measure.MeasureError(f"trim codes move the output the wrong way ({step_up:.3g}, {step_down:.3g} V a code)")
+    return step_up, step_down, 0.5 * (step_up + step_down)
 
 
 def product_coefficients(gm, g3, k2, k4, r_tr):
@@ -193,7 +205,7 @@ REFERENCE = """
 vdd vdd 0 {vdd}
 vbg bandgap 0 1.2
 rbg bandgap vref 1k
-xref vdd 0 vref gate gate ib_bota_x ib_bota_y ib_replica vag ib_filter ib_buffer ib_core iref
+xref vdd 0 vref gate gate ib_bota_x ib_bota_y ib_replica vag ib_filter ib_buffer ib_core ib_trim iref
 """
 
 
@@ -206,6 +218,7 @@ def bias_deck(vdd):
 vhby ib_bota_y 0 1.2
 vhfl ib_filter 0 1.2
 vhcr ib_core 0 1.2
+vhtr ib_trim 0 1.2
 
 * REPLICA SERVO
 xrep vdd 0 vg vag ib_replica ps1 ps0 replica
@@ -258,7 +271,7 @@ wrdata bias_buffer.dat v(vf) v(vout)
 """
 
 
-def core_deck(vg, vag, unit, node_resistance):
+def core_deck(vg, vag, unit, node_resistance, vdd):
     inputs = []
     for cell, control in (("a", "sab"), ("b", "sab"), ("c", "scd"), ("d", "scd")):
         inputs.append(f"g{cell}1 0 {cell}1 {control} 0 {float(unit)!r}")
@@ -297,6 +310,15 @@ vd diff sd 0
 xcci vdd 0 sum diff vt vag ib_core cci
 iac 0 vt dc 0 ac 1u
 
+* TRIM DAC
+* into vt as in the channel; its pins step from 00000 to 01111 and 11111 after the sweeps
+xtrim vdd 0 ib_trim vt trim4 trim3 trim2 trim1 trim0 trim
+vtrim4 trim4 0 0
+vtrim3 trim3 0 0
+vtrim2 trim2 0 0
+vtrim1 trim1 0 0
+vtrim0 trim0 0 0
+
 * FILTER, BUFFER AND LOAD
 xlpf vdd 0 vt ib_filter vf lpf
 xbuf vdd 0 vf ib_buffer vout vout outbuf
@@ -316,6 +338,17 @@ wrdata core_cd.dat v(scd) i(va) i(vb) i(vc) i(vd) v(vout)
 ac dec 40 100 100k
 let biquad = v(vf) / v(xlpf.vtp)
 wrdata core_ac.dat real(biquad) imag(biquad)
+op
+wrdata core_trim_zero.dat v(vout)
+alter vtrim3 {vdd!r}
+alter vtrim2 {vdd!r}
+alter vtrim1 {vdd!r}
+alter vtrim0 {vdd!r}
+op
+wrdata core_trim_up.dat v(vout)
+alter vtrim4 {vdd!r}
+op
+wrdata core_trim_down.dat v(vout)
 .endc
 .end
 """
@@ -334,8 +367,20 @@ rxn xn vxn 2k
 ryp yp vyp 2k
 ryn yn vyn 2k
 
+* TRIM PINS
+vtrim4 p4 0 0
+rtrim4 p4 trim4 2k
+vtrim3 p3 0 0
+rtrim3 p3 trim3 2k
+vtrim2 p2 0 0
+rtrim2 p2 trim2 2k
+vtrim1 p1 0 0
+rtrim1 p1 trim1 2k
+vtrim0 p0 0 0
+rtrim0 p0 trim0 2k
+
 * CHANNEL AND LOAD
-xdut vdd 0 vxp vxn vyp vyn vref vout pilwatt
+xdut vdd 0 vxp vxn vyp vyn vref vout trim4 trim3 trim2 trim1 trim0 pilwatt
 cload vout 0 10p
 rload vout 0 1meg
 """
@@ -343,28 +388,6 @@ rload vout 0 1meg
 
 def channel_header():
     return f"{header()}.include {ROOT / 'cells' / 'pilwatt.sp'}\n"
-
-
-def zero_deck():
-    return f"""pilwatt model parameters: channel at zero input
-{channel_header()}
-* SUPPLY AND REFERENCE
-vdd vdd 0 {{vdd}}
-vbg bandgap 0 1.2
-rbg bandgap vref 1k
-vsx sx 0 0
-vsy sy 0 0
-{CHANNEL}
-.control
-set wr_singlescale
-set wr_vecnames
-{OPERATING_POINT}
-op
-let iref = v(xdut.x1.xref.vr) / 120k
-wrdata zero.dat v(vout) v(xdut.vg) iref
-.endc
-.end
-"""
 
 
 # EXTRACTION
@@ -421,10 +444,13 @@ def extract(folder, emit=post.emit):
     # SQUARERS, CONVEYOR, FILTER
     # the sweep reaches 1.05 times the largest node current of the channel, |Gm| (0.5 V + 0.5 V)
     unit = 1.05 * abs(gm)
-    records = simulate(folder, "model_core", core_deck(vg, vag, unit, resistance), {
+    records = simulate(folder, "model_core", core_deck(vg, vag, unit, resistance, vdd), {
         "core_ab": ["sweep", "control", "ia", "ib", "ic", "id", "vout"],
         "core_cd": ["sweep", "control", "ia", "ib", "ic", "id", "vout"],
         "core_ac": ["freq", "real", "imag"],
+        "core_trim_zero": ["scale", "vout"],
+        "core_trim_up": ["scale", "vout"],
+        "core_trim_down": ["scale", "vout"],
     })
     ab, cd = records["core_ab"], records["core_cd"]
     squarers = [fit_squarer(unit * ab["control"], ab["ia"]), fit_squarer(unit * cd["control"], cd["ic"])]
@@ -441,19 +467,23 @@ def extract(folder, emit=post.emit):
     emit("zero_level_v", zero_level)
     emit("f0_khz", f0 / 1e3)
     emit("q_factor", q_factor)
+    step_up, step_down, trim_step = trim_steps(records["core_trim_zero"]["vout"][0],
+                                               records["core_trim_up"]["vout"][0],
+                                               records["core_trim_down"]["vout"][0])
+    emit("trim_step_up_mv", 1e3 * step_up)
+    emit("trim_step_down_mv", 1e3 * step_down)
+    emit("trim_step_mv", 1e3 * trim_step)
 
     # OFFSET
-    records = simulate(folder, "model_zero", zero_deck(), {"zero": ["scale", "vout", "vg", "iref"]})
-    zero = records["zero"]
-    post.check_state(1e6 * zero["iref"][0], zero["vg"][0])
-    v_zero = float(zero["vout"][0])
+    # the zero level of the conveyor, filter and buffer with the four squarers at zero input
+    v_zero = float(zero_level)
     emit("v_zero", v_zero)
 
     gain, quad = product_coefficients(gm, g3, k2, k4, r_tr)
     emit("k", gain)
     emit("q", quad)
     return Parameters(v_zero=v_zero, gain=gain, quad=quad, f0=f0, q_factor=q_factor,
-                      vout_low=vout_low, vout_high=vout_high)
+                      vout_low=vout_low, vout_high=vout_high, trim_step=trim_step)
 
 
 def main():

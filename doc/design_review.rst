@@ -299,3 +299,67 @@ leakage (46 pA at 0.62 V); leakage into ps1 at 125 C (below 0.01 % of gain); the
 shares recomputed from the kit's mismatch constants (0.52 % in all); the supply current (13 uA of
 margin at fast, which already carries bcs rppd); and the start-up time (about 255 us by hand).
 The reader did not run AC or transient simulations, the whole channel, or the extracted core.
+
+Review of the offset trim and the model
+---------------------------------------
+
+The trim DAC and the model changed the plan, so a reader with no part in them was given the
+specification, the plan and a description of the two, and worked cases by hand and with
+small-circuit runs of a DAC rebuilt from that description (corners, crossings, 110 mismatch
+samples at tt). No case failed a row of the DAC. The findings:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - In plain ngspice with the kit's mismatch libraries every ``reset`` draws the mismatch
+       again, so a search that changes the code by alterparam and reset would read a new sample
+       at each code (sigma about 1 % FS between readings).
+     - major
+     - No change. The sign-off runs each sample with a fixed seed, and the draw repeats at each
+       reset: in the 30 samples of trim_search at tt, vg after each reset equals vg before it to
+       1e-9 V, the step read from codes 00000 and 01111 has a sigma of 0.003 % FS, and the
+       untrimmed reading equals the offset bench's settled output of the same sample to 1e-6 % FS.
+     - Row trim_search (30 samples at tt); offset bench with 6 samples at tt against the same
+       seeds
+   * - The model's trim term as described, sign times code times step with a signed code, raises
+       the output for negative codes.
+     - major
+     - The model reads the sign pin and the magnitude separately (trim4 high lowers the output).
+       model_dc compares model and channel at zero input with 01111 and 11111.
+     - tests/test_model.py (sign-magnitude codes on the compiled model); model_dc trim_err_pct at
+       every corner
+   * - V_Z taken from the whole channel at zero input makes the agreement at zero input exact by
+       construction and leaves the offset out of the prediction.
+     - major
+     - V_Z is the zero level of the conveyor, filter and buffer deck with the squarers at zero
+       input (1.50196 V at tt against 1.50189 V from the channel).
+     - Row model_agreement at every corner
+   * - A squarer fit over the transconductor's full scale alone (+-5 uA) leaves up to 1.2 % FS of
+       model-form error at ff, bcs rppd, 125 C, because the grid drives each squarer to +-10 uA.
+     - minor
+     - The squarer sweep covers 1.05 Gm (1 V), past the largest node current of the grid.
+     - Row model_agreement at fast
+   * - No bench gives the step in output volts, and the conveyor's transresistance is half the
+       vt-to-output figure, so a step taken from it would be half the true one.
+     - minor
+     - The model's block deck carries the trim DAC into vt and reads the output at 00000, 01111
+       and 11111.
+     - model_dc trim_step_up_mv, trim_step_down_mv and trim_err_pct
+   * - The 1/80 um unit sinks and the 4/20 um turn-round lie beyond the kit's 10 um model length.
+     - minor
+     - Units are stacks of four 2/10 um devices against thirty 2/10 um fingers, and the
+       turn-round is two 4/10 um devices in series.
+     - Rows trim_step, trim_range_up, trim_range_down and trim_monotonic at every corner;
+       doc/trim_mismatch.md
+
+Checked and found to close: step 0.338 to 0.359 % FS and range at least +-5.06 % FS over corners
+and crossings of the rebuilt DAC, with vt held at 0.55 and 1.55 V; under 110 mismatch samples the
+largest step 0.385 % FS, the smallest 0.314 % FS and no step the wrong way; the two neutral codes
+agree and leak at most 41 pA at ff, 125 C, 3.6 V (0.0015 % FS); the supply current grows by 1.4 to
+1.6 uA; the slowest code change (00000 to +1) settles in about 22 us. The reader did not run the
+whole channel, the benches' CPU time or the trim search's operating points.

@@ -12,7 +12,7 @@ module pilwatt(vdd, vss, vxp, vxn, vyp, vyn, vref, vout, trim4, trim3, trim2, tr
     parameter real v_zero = 1.5 from (0:inf);          // output at zero input, V
     parameter real gain = 3.2;                         // k, 1/V
     parameter real quad = 0.0;                         // q, 1/V^3
-    parameter real trim_step = 2.74e-3 from [0:inf);   // output step of one trim code, V
+    parameter real trim_step = 3.0e-3 from [0:inf);    // output step of one trim code, V
 
     // AVERAGING FILTER
     parameter real f0 = 10e3 from (0:inf);             // Hz

@@ -14,7 +14,7 @@ import model_bench  # noqa: E402
 import model_params  # noqa: E402
 
 KNOWN = model_params.Parameters(v_zero=1.502, gain=3.158, quad=0.163, f0=11.9e3, q_factor=0.61,
-                                vout_low=0.017, vout_high=3.02)
+                                vout_low=0.017, vout_high=3.02, trim_step=3.02e-3)
 
 
 def grid():
@@ -320,7 +320,7 @@ def test_compiled_model_follows_its_transfer(compiled):
 def test_compiled_model_trim_is_sign_magnitude(compiled, code, steps):
     values = settled(compiled, 0.25, 0.25, code)
     base = float(KNOWN.dc(0.25, 0.25))
-    assert values["v(vout)"] - base == pytest.approx(steps * 2.74e-3, abs=1e-6)
+    assert values["v(vout)"] - base == pytest.approx(steps * KNOWN.trim_step, abs=1e-6)
 
 
 def test_compiled_model_settles_at_its_corner(compiled):
@@ -341,3 +341,23 @@ def test_compiled_model_settles_at_its_corner(compiled):
     overshoot = (peak - final) / (final - start)
     damping = 1 / (2 * KNOWN.q_factor)
     assert overshoot == pytest.approx(math.exp(-math.pi * damping / math.sqrt(1 - damping ** 2)), abs=2e-3)
+
+
+# TRIM STEP
+
+def test_trim_steps_of_known_codes():
+    up, down, mean = model_params.trim_steps(1.5, 1.5 + 15 * 3.0e-3, 1.5 - 15 * 3.2e-3)
+    assert up == pytest.approx(3.0e-3, rel=1e-9)
+    assert down == pytest.approx(3.2e-3, rel=1e-9)
+    assert mean == pytest.approx(3.1e-3, rel=1e-9)
+
+
+@pytest.mark.parametrize("up, down", [(1.5 - 0.045, 1.5 - 0.045), (1.5 + 0.045, 1.5 + 0.045)])
+def test_trim_steps_the_wrong_way_fail(up, down):
+    with pytest.raises(measure.MeasureError):
+        model_params.trim_steps(1.5, up, down)
+
+
+def test_trim_steps_of_a_garbled_record_fail():
+    with pytest.raises(measure.MeasureError):
+        model_params.trim_steps(1.5, float("nan"), 1.45)

@@ -19,10 +19,10 @@ corner (benches/model_params.py), and none from the channel transfer that model_
 | node resistance | same | slope of the branch currents against their held level, two branches a node |
 | vg, vag | reference, replica, servo | operating point of the servo |
 | S0, K2, K4 | four squarers, conveyor, filter, buffer | squarers A and B, then C and D, swept over 1.05 Gm (1 V), fitted to S0 + K2 i^2 + K4 i^4 |
-| R_tr, zero level | same deck | vout against the conveyor input difference (S_A + S_B) - (S_C + S_D) |
+| R_tr, V_Z | same deck | vout against the conveyor input difference (S_A + S_B) - (S_C + S_D); V_Z is its zero level |
 | f0, Q | same deck | v(vf) / v(vtp) of the biquad, f0 at -90 degrees, Q as the gain there |
 | vout_low, vout_high | reference deck with the buffer | buffer input swept from 0 V to vdd through 2 kOhm |
-| V_Z | channel at zero input | operating point |
+| trim_step | same deck, with the trim DAC into vt | operating points at 00000, 01111 and 11111, the mean of the two steps |
 
 From these, k = 8 K2 Gm^2 R_tr and q = 16 K4 Gm^4 R_tr + k G3 / Gm. The second term of q is the
 BOTA's own cubic, which takes the same shape as the squarer's quartic. Each block is fed as in
@@ -31,8 +31,11 @@ squarers, the filter by the conveyor. vg and vag are held at the servo's values 
 the squarer deck. Note that the block decks use the squarer and conveyor cells on the schematic,
 while the channel that they are compared with runs the extracted core.
 
-trim_step is the nominal 2.74 mV. Its extraction from the trim DAC waits for the DAC
-(signoff/pending).
+V_Z was first taken from an operating point of the whole channel at zero input. That made the
+agreement at zero input exact by construction and left the offset out of the prediction. The
+zero level of the block deck gave 1.50196 V at tt against 1.50189 V from the channel, so V_Z is
+now taken from the block deck and the channel run is gone. model_dc also compares the model and
+the channel at zero input with the trim codes 01111 and 11111.
 
 ## Results
 
