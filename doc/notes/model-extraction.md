@@ -39,22 +39,23 @@ the channel at zero input with the trim codes 01111 and 11111.
 
 ## Results
 
-`signoff sim signoff/pilwatt.toml model_dc --corner C -j 1` and the same for model_ripple, one
-run a corner, with the code of commit 1f5bcbd. The channel figures are from the same model_dc
-run (extracted core, other blocks on the schematic). CPU time is for one corner.
+`signoff sim signoff/pilwatt.toml model_dc --corner C -j 1`, one run a corner, with the code of
+commit cfe1ef4 (model_ripple at tt with the same code; slow and fast of model_ripple with the
+code of commit 1f5bcbd). The channel figures are from the same model_dc run (extracted core,
+other blocks on the schematic). CPU time is for one corner.
 
-| corner | k (1/V) | q (1/V^3) | f0 (kHz) | Q | V_Z (V) | model gain, fitted (1/V) | channel gain (1/V) | max_err_pct (% FS) | CPU (s) |
-|---|---|---|---|---|---|---|---|---|---|
-| tt | 3.1585 | 0.163 | 11.79 | 0.618 | 1.5019 | 3.2180 | 3.2172 | 0.056 | 48 |
-| slow | 3.1825 | 0.064 | 10.23 | 0.607 | 1.4991 | 3.2059 | 3.2042 | 0.089 | 54 |
-| fast | 3.0530 | 0.397 | 13.46 | 0.635 | 1.5046 | 3.1983 | 3.1982 | 0.083 | 53 |
+| corner | k (1/V) | q (1/V^3) | f0 (kHz) | Q | V_Z (V) | trim step (mV) | model gain, fitted (1/V) | channel gain (1/V) | max_err_pct (% FS) | trim_err_pct (% FS) | CPU (s) |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.1585 | 0.163 | 11.79 | 0.618 | 1.5020 | 3.010 | 3.2181 | 3.2172 | 0.056 | 0.013 | 78 |
+| slow | 3.1825 | 0.064 | 10.23 | 0.607 | 1.4991 | 2.992 | 3.2059 | 3.2042 | 0.096 | 0.005 | 80 |
+| fast | 3.0530 | 0.397 | 13.46 | 0.635 | 1.5047 | 3.028 | 3.1982 | 3.1982 | 0.087 | 0.003 | 80 |
 
 model_ripple (model only, 2 ms of the power case). The row model_averaging holds the size of
 the error, avg_err_pct; its sign is printed as avg_err_signed_pct.
 
 | corner | avg_err_signed_pct (% FS) | ripple_pct (% FS) | CPU (s) |
 |---|---|---|---|
-| tt | 0.287 | 0.0085 | 33 |
+| tt | 0.295 | 0.0085 | 33 |
 | slow | -0.113 | 0.0064 | 42 |
 | fast | 0.101 | 0.0111 | 43 |
 
