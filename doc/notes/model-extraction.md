@@ -55,7 +55,7 @@ the error, avg_err_pct; its sign is printed as avg_err_signed_pct.
 
 | corner | avg_err_signed_pct (% FS) | ripple_pct (% FS) | CPU (s) |
 |---|---|---|---|
-| tt | 0.295 | 0.0085 | 33 |
+| tt | 0.295 | 0.0085 | 30 |
 | slow | -0.113 | 0.0064 | 42 |
 | fast | 0.101 | 0.0111 | 43 |
 
