@@ -163,14 +163,19 @@ Two commands on a fresh machine with the tools below:
     make demo     # the power bench at the typical corner: averaged output against the ideal
     make check    # pytest, then `signoff run` on every configuration in signoff/, then the open items
 
-`bash .ci/run` installs what the checks use and runs `make check`, which also builds the core's
-GDS and runs the own rule script on it. Other targets: `make layout` builds
+`bash .ci/run` installs what the checks use and runs `make check`, which first compiles the
+Verilog-A model (`make model`, build/model/pilwatt.osdi), then builds the core's GDS and runs the
+own rule script on it. Other targets: `make layout` builds
 build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
 benches, `make replica` types out the replica cell, `make crossings` runs the benches at crossings of the corner
 ranges and records them in doc/crossings.md, `make gain-mismatch-slow` records the transfer
 bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md, and `make startup-mismatch`
 records the start-up bench with 30 mismatch samples at tt and slow in doc/startup_mismatch.md.
+`make trim-bench` types out the trim sweep bench, `make trim-mismatch` records the trim sweep with
+10 mismatch samples at tt in doc/trim_mismatch.md, `make model-linearity` records the model's
+linearity on a 41 by 41 grid at each corner in doc/model_linearity.md, and `make model-spectrum`
+records the model's output spectrum over 10 ms of the power case in doc/model_spectrum.md.
 `make datasheet-plots` draws the datasheet plots in doc/plots with matplotlib from the build output of
 one sign-off run, build/signoff/pilwatt unless RUN names another folder, and stops with the name of
 the first input that is missing or unparsed. The plots now committed come from the CI run at commit
@@ -180,6 +185,8 @@ runs added. They will be remade from the next full CI run.
 ## Tools
 
 - ngspice 45 with the kit's OSDI models, and the IHP SG13G2 kit under `$PDK_ROOT`.
+- OpenVAF, which compiles the Verilog-A model.
+- matplotlib, for `make datasheet-plots` only (not used by `make check`).
 - Python 3 with NumPy, pytest and gdstk, and KLayout with its Python module.
 - Magic and Netgen, which the sign-off runs for LVS and extraction.
 - `signoff`, the project's sign-off. It runs every bench at the typical, slow and fast corners
@@ -193,6 +200,7 @@ runs added. They will be remade from the next full CI run.
 | folder | contents |
 |---|---|
 | cells/ | one block a file, hand-written SPICE |
+| model/ | Verilog-A model of the channel |
 | benches/ | ngspice decks, the post script and the measurement module |
 | tools/ | gm/ID sweep and its tables, loop-bench, replica, crossing and datasheet-plot scripts |
 | layout/ | core layout script, its device library script, own rule script, plot |
