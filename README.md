@@ -59,49 +59,65 @@ pins tied to vss is untrimmed. Every channel bench ties them to vss.
 
 ## Results
 
-Figures of the last `bash .ci/run` on a clean clone with an empty HOME, at commit d289ab2, 967 s
-on 8 cores. Its verdicts were SIGNOFF PASS for mult_core and SIGNOFF OPEN for pilwatt, whose one
-open row, model_agreement, waits for the model. Every channel bench simulated the extracted
-multiplier core, with the other blocks on the schematic. The worst value over the typical, slow
-and fast corners is given, with where it falls; the gain row also runs -40, 27 and 125 C with
-3.0, 3.3 and 3.6 V at each corner.
+Figures of the last `bash .ci/run` on a clean clone with an empty HOME, at commit 3aa2935, 1476 s
+on 8 cores. Its verdicts were SIGNOFF PASS for mult_core and SIGNOFF PASS for pilwatt. Every
+channel bench simulated the extracted multiplier core with the other blocks on the schematic; the
+model rows come from the Verilog-A model, whose parameters come from block simulations on the
+schematic at the same corner. The sign-off's own tables label every row "on the schematic" (see
+signoff/pending). The worst value over the typical, slow and fast corners is given, with where it
+falls; the gain row also runs -40, 27 and 125 C with 3.0, 3.3 and 3.6 V at each corner.
 
 | row | limit | worst | where | least to greatest | status |
 |---|---|---|---|---|---|
 | gain | 3.04 to 3.36 1/V | 3.227 1/V | slow, 27 C, 3.0 V | 3.181 to 3.227 over 27 runs | met |
 | linearity | at most 3 % FS | 1.545 % FS | fast | 0.257 to 1.545 | met |
 | linearity, stretch | at most 1.5 % FS | 1.545 % FS | fast | 0.257 to 1.545 | missed (stretch) |
-| offset, 30 samples | mean +- 3 sigma within +-5 % FS | 2.713 % FS | fast | -2.416 to 2.713 | met |
+| offset, 30 samples | mean +- 3 sigma within +-5 % FS | -3.630 % FS | slow | -3.630 to 3.348 | met |
 | bandwidth | at least 5 MHz | 6.334 MHz | fast | 6.334 to 8.006 | met |
 | filter corner | 5 to 20 kHz | 8.28 kHz | slow | 8.28 to 11.54 | met |
 | servo phase margin | at least 50 deg | 69.7 deg | fast | 69.7 to 77.5 | met |
 | reference phase margin | at least 50 deg | 80.2 deg | fast | 80.2 to 81.5 | met |
 | BOTA phase margin | at least 50 deg | 64.0 deg | slow | 64.0 to 80.7 | met |
 | buffer phase margin | at least 50 deg | 76.6 deg | fast | 76.6 to 84.3 | met |
-| start-up, 500 us after a 10 us ramp | at most 1 % FS | 3.2e-7 % FS | fast | 4.5e-9 to 3.2e-7 | met |
-| supply current, 3.3 V and 27 C | at most 400 uA | 386.9 uA | fast | 307.8 to 386.9 | met |
+| start-up, 500 us after a 10 us ramp | at most 1 % FS | 4.1e-5 % FS | fast | 1.2e-7 to 4.1e-5 | met |
+| supply current, 3.3 V and 27 C | at most 400 uA | 388.5 uA | fast | 309.2 to 388.5 | met |
 | function | +-6 % FS | 0.293 % FS | tt | -0.121 to 0.293 | met |
 | function at tt | +-3 % FS | 0.293 % FS | tt | | met |
-| model agreement | at most 2 % FS | | | | not built, pending |
-| model averaging and ripple (stretch) | 1 and 0.5 % FS | | | | not built |
+| model agreement (model against transistors) | at most 2 % FS | 0.096 % FS | slow | 0.048 to 0.096 | met |
+| model averaging, stretch (model) | at most 1 % FS | 0.295 % FS | tt | 0.106 to 0.295 | met |
+| model ripple, stretch (model) | at most 0.5 % FS | 0.011 % FS | fast | 0.0064 to 0.011 | met |
 
-The offset samples give one sigma of 0.76, 0.83 and 0.67 % FS at tt, slow and fast, with means
-of 0.40, 0.08 and 0.69 % FS. Rows of the project's own configuration, from the same run:
+The offset samples give one sigma of 1.05, 1.15 and 0.92 % FS at tt, slow and fast, with means
+of 0.18, -0.17 and 0.52 % FS. Adding the trim DAC's devices changed every sample's draws, so
+these differ from the earlier runs (0.76, 0.83 and 0.67 % FS); the contributor run of the
+matching work predicts 0.96 % FS at tt (note mismatch-contributors). Rows of the project's own
+configuration, from the same run:
 
 | row | limit | worst | where | status |
 |---|---|---|---|---|
-| gain with 30 mismatch samples | mean +- 3 sigma within 3.04 to 3.36 1/V | 3.154 to 3.262 1/V | tt | met |
-| start-up after a 5 ms supply ramp | at most 1 % FS | 4.0e-7 % FS | fast | met |
-| start-up with vref 1 ms after vdd | at most 1 % FS | 4.0e-7 % FS | fast | met |
+| gain with 30 mismatch samples | mean +- 3 sigma within 3.04 to 3.36 1/V | 3.166 to 3.264 1/V | tt | met |
+| start-up after a 5 ms supply ramp | at most 1 % FS | 2.0e-5 % FS | fast | met |
+| start-up with vref 1 ms after vdd | at most 1 % FS | 1.2e-4 % FS | fast | met |
 | final output after start-up | 2.22 to 2.38 V | 2.302 to 2.317 V | | met |
 | reference current after start-up | 8 to 12 uA | 9.998 to 10.007 uA | | met |
+| trim step | at most 0.5 % FS | 0.380 % FS | fast | met |
+| trim range up | at least 5 % FS | 5.622 % FS | slow | met |
+| trim range down | at least 5 % FS | 5.599 % FS | slow | met |
+| trim steps the wrong way | none | 0 | every corner | met |
+| offset after the trim search, 30 samples | within +-0.5 % FS, every sample | -0.191 to 0.163 % FS | tt | met |
+| model gain (model) | 3.04 to 3.36 1/V | 3.198 1/V | fast | met |
 
-The planted fault (tests/faults/iref_startup_gate.patch, the reference start-up device's gate on
-vss) turns startup_final into a failure at tt and slow, which the fault check needs from one
-corner. At fast (125 C) the reference comes up without its start-up device, on leakage (note
-iref-zero-state).
+Two planted faults are caught. tests/faults/iref_startup_gate.patch (the reference start-up
+device's gate on vss) turns startup_final into a failure at tt and slow; at fast (125 C) the
+reference comes up without its start-up device, on leakage (note iref-zero-state).
+tests/faults/lpf_transresistance_unit.patch (one of the fourteen R_T units left out) lowers the
+model's gain to 2.970 to 2.989 1/V, below the bar at every corner.
 
-Records made outside CI, on the extracted core:
+`signoff run --release` at the same commit, run after the CI run, ended with
+"SIGNOFF PASS mult_core: 5 passed; not applicable: lock, lef, rebuilt, goals" for mult_core and
+a pilwatt release run started after it, whose last line is recorded in the closing note of this work.
+
+Records made outside CI (extracted core, or the model where named):
 - doc/gain_mismatch_slow.md (`make gain-mismatch-slow`): 30 of 30 samples at slow, mean +- 3
   sigma 3.136 to 3.254 1/V.
 - doc/startup_mismatch.md (`make startup-mismatch`): every one of 30 samples at tt and at slow
@@ -109,6 +125,15 @@ Records made outside CI, on the extracted core:
 - doc/crossings.md (`make crossings`): 54 runs of the shortest benches at the crossings of the
   corner ranges, all with figures and every locked row held. The stretch linearity row is missed
   at three of them, all at 125 C (1.52 to 1.78 % FS).
+- doc/trim_mismatch.md (`make trim-mismatch`, commit 92c8ab2): the trim sweep with 10 mismatch
+  samples at tt, largest step 0.411 % FS, ranges of at least 5.556 % FS, no step the wrong way.
+- doc/model_linearity.md (`make model-linearity`, commit 1f5bcbd, model): linearity on a 41 by 41
+  grid of 0.94, 0.37 and 2.29 % FS at tt, slow and fast.
+- doc/model_spectrum.md (`make model-spectrum`, commit ef50450, model): 10 ms of the power case,
+  a 1 MHz line of 25 to 44 uV at the output.
+
+The datasheet, doc/datasheet.md, gathers these figures with the pin table, the trim procedure
+and the plots in doc/plots.
 
 ## Drawn core
 
@@ -179,8 +204,7 @@ records the model's output spectrum over 10 ms of the power case in doc/model_sp
 `make datasheet-plots` draws the datasheet plots in doc/plots with matplotlib from the build output of
 one sign-off run, build/signoff/pilwatt unless RUN names another folder, and stops with the name of
 the first input that is missing or unparsed. The plots now committed come from the CI run at commit
-e056333, which predates the trim benches, with the records of separate trim_sweep and trim_search
-runs added. They will be remade from the next full CI run.
+3aa2935.
 
 ## Tools
 
