@@ -115,7 +115,8 @@ model's gain to 2.970 to 2.989 1/V, below the bar at every corner.
 
 `signoff run --release` at the same commit, run after the CI run, ended with
 "SIGNOFF PASS mult_core: 5 passed; not applicable: lock, lef, rebuilt, goals" for mult_core and
-a pilwatt release run started after it, whose last line is recorded in the closing note of this work.
+"SIGNOFF PASS pilwatt: 2 passed; not applicable: lock, logic, liberty, arcs, reference, rebuilt,
+goals" for pilwatt.
 
 Records made outside CI (extracted core, or the model where named):
 - doc/gain_mismatch_slow.md (`make gain-mismatch-slow`): 30 of 30 samples at slow, mean +- 3
