@@ -36,8 +36,8 @@ area 52427 um²). At the crossings that missed the stretch bar before, transfer 
 1.516). The other crossing runs in doc/crossings.md were not repeated.
 
 The whole sign-off at that change (`bash .ci/run` on a clean clone at commit ee4cc5a, and
-`signoff run --release` at the same commit) failed. Three runs of the transfer bench (tt at
--40 C and 3.3 V, and mismatch samples at tt) and bota_loop at fast stopped on the 30 minute
+`signoff run --release` at the same commit) failed. Four runs of the transfer bench (tt at
+-40 C and 3.3 V, and three mismatch samples at tt) and bota_loop at fast stopped on the 30 minute
 time-out in their operating point, after gmin and source stepping had failed and the
 pseudo-transient started. Every figure that the run did give met its row, the stretch linearity
 row among them (1.162 % FS at fast), and both planted faults were caught.
