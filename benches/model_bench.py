@@ -98,38 +98,11 @@ wrdata channel_dc.dat vxd vyd v(vout) v(xdut.vg) iref
 """
 
 
-MODEL = """
-* TRIM PINS
-vtrim4 p4 0 0
-rtrim4 p4 trim4 2k
-vtrim3 p3 0 0
-rtrim3 p3 trim3 2k
-vtrim2 p2 0 0
-rtrim2 p2 trim2 2k
-vtrim1 p1 0 0
-rtrim1 p1 trim1 2k
-vtrim0 p0 0 0
-rtrim0 p0 trim0 2k
-
+MODEL = model_params.TRIM_PINS + """
 * MODEL AND LOAD
 nmodel vdd 0 vxp vxn vyp vyn vref vout trim4 trim3 trim2 trim1 trim0 pilwatt_model
 cload vout 0 10p
 rload vout 0 1meg
-"""
-
-
-def model_inputs():
-    return """
-* INPUTS
-vcm cm 0 1.2
-exp xp cm sx 0 0.5
-exn xn cm sx 0 -0.5
-eyp yp cm sy 0 0.5
-eyn yn cm sy 0 -0.5
-rxp xp vxp 2k
-rxn xn vxn 2k
-ryp yp vyp 2k
-ryn yn vyn 2k
 """
 
 
@@ -145,7 +118,7 @@ rbg bandgap vref 1k
 
 * GRID WALK
 {sweep_sources(points)}
-{model_inputs()}{MODEL}
+{model_params.INPUTS}{MODEL}
 .control
 set wr_singlescale
 set wr_vecnames

@@ -354,7 +354,7 @@ wrdata core_trim_down.dat v(vout)
 """
 
 
-CHANNEL = """
+INPUTS = """
 * INPUTS
 * Each pin carries half the differential voltage about 1.2 V, through 2 kOhm.
 vcm cm 0 1.2
@@ -366,7 +366,9 @@ rxp xp vxp 2k
 rxn xn vxn 2k
 ryp yp vyp 2k
 ryn yn vyn 2k
+"""
 
+TRIM_PINS = """
 * TRIM PINS
 vtrim4 p4 0 0
 rtrim4 p4 trim4 2k
@@ -378,7 +380,9 @@ vtrim1 p1 0 0
 rtrim1 p1 trim1 2k
 vtrim0 p0 0 0
 rtrim0 p0 trim0 2k
+"""
 
+CHANNEL = INPUTS + TRIM_PINS + """
 * CHANNEL AND LOAD
 xdut vdd 0 vxp vxn vyp vyn vref vout trim4 trim3 trim2 trim1 trim0 pilwatt
 cload vout 0 10p
