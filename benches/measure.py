@@ -48,6 +48,30 @@ def read_table(path, columns):
     return {name: data[:, index] for index, name in enumerate(columns)}
 
 
+# OPERATING-POINT METHOD
+# ngspice's notes for each way to an operating point, the last resort first
+OP_METHODS = ((3, "transient op started"), (2, "source stepping completed"), (1, "gmin stepping completed"))
+RUN_DONE = "simulation executed"
+
+
+def op_method(path):
+    """Last resort that any operating point of an ngspice batch log needed.
+
+    0 is plain Newton, 1 gmin stepping (dynamic or true), 2 source stepping and 3 the
+    pseudo-transient that ngspice falls back to. A log that does not end its run raises MeasureError.
+    """
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    text = path.read_text(errors="replace").lower()
+    if RUN_DONE not in text:
+        raise MeasureError(f"{path}: the simulation did not run to its end")
+    for method, note in OP_METHODS:
+        if note in text:
+            return method
+    return 0
+
+
 def _is_number(text):
     try:
         float(text)
@@ -90,6 +114,15 @@ def offset_pct(vout, zero_level=ZERO_LEVEL_V, full_scale=FULL_SCALE_V):
     """Output offset in percent of full scale."""
     _finite([vout])
     return 100.0 * (float(vout) - zero_level) / full_scale
+
+
+def largest(values):
+    """The value of largest magnitude, with its sign."""
+    values = np.asarray(values, dtype=float)
+    if values.size == 0:
+        raise MeasureError("no values")
+    _finite(values)
+    return float(values[np.argmax(np.abs(values))])
 
 
 # FREQUENCY RESPONSE

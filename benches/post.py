@@ -66,6 +66,18 @@ def offset(folder):
     emit("offset_pct", measure.offset_pct(measure.window_mean(table["time"], table["vout"], start, stop)))
 
 
+def common_mode(folder):
+    # each point against the typical gain, so a wrong state reads as a large error
+    errors = []
+    for number in range(1, 6):
+        table = measure.read_table(folder / f"common_mode_{number}.dat", ["scale", "vx", "vy", "vout", "vg", "iref"])
+        check_state(1e6 * table["iref"][0], table["vg"][0])
+        product = measure.TYPICAL_GAIN * table["vx"][0] * table["vy"][0]
+        errors.append(measure.offset_pct(table["vout"][0] - product))
+    emit("case_error_pct", errors[2])
+    emit("error_pct", measure.largest(errors))
+
+
 def product_corners(folder, bench):
     corners = []
     for source in ("x", "y"):
@@ -212,6 +224,7 @@ def trim_search(folder):
 BENCHES = {
     "transfer": transfer,
     "offset": offset,
+    "common_mode": common_mode,
     "mult_ac": mult_ac,
     "core_ac": core_ac,
     "lpf_ac": lpf_ac,
@@ -234,7 +247,9 @@ def main(argv):
         print(f"usage: post.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](run_folder())
+        folder = run_folder()
+        BENCHES[argv[1]](folder)
+        emit("op_method", measure.op_method(folder / "run.log"))
     except measure.MeasureError as error:
         print(f"{argv[1]}: no figure: {error}", file=sys.stderr)
         return 1

@@ -29,9 +29,9 @@ rload vout 0 1meg
 
 .control
 * OPERATING POINT
-* gmin stepping, then source stepping, then a pseudo-transient. Its sources are not ramped,
-* because a 1 ms ramp stalled at ff, -40 C (doc/notes/extracted-float-nets.md).
-optran 1 1 1 0.5u 3m 0
+* Newton from the channel's nodeset, then gmin and source stepping; the short pseudo-transient
+* after them gives no usable point and shows as op_method 3 (doc/notes/operating-points.md)
+optran 0 1 1 0.1u 10u 0
 set wr_singlescale
 set wr_vecnames
 save vdd#branch v(xdut.vg) v(xdut.x1.xref.vr)

@@ -368,3 +368,49 @@ def test_trim_choice_without_records_fails():
         measure.trim_choice([])
     with pytest.raises(measure.MeasureError):
         measure.trim_choice([(40, 1.5)])
+
+
+# OPERATING-POINT METHOD
+
+DONE = "Note: Simulation executed from .control section\n"
+
+
+@pytest.mark.parametrize("notes, method", [
+    ("", 0),
+    ("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n", 1),
+    ("Warning: True gmin stepping failed\nNote: Starting source stepping\nNote: Source stepping completed\n", 2),
+    ("Warning: source stepping failed\nNote: Transient op started\nNote: Transient op finished successfully\n", 3),
+])
+def test_op_method_of_each_note(tmp_path, notes, method):
+    (tmp_path / "run.log").write_text("Circuit: deck\n" + notes + DONE)
+    assert measure.op_method(tmp_path / "run.log") == method
+
+
+@pytest.mark.parametrize("first, second", [
+    ("Note: Dynamic gmin stepping completed\n", "Note: Source stepping completed\n"),
+    ("Note: Source stepping completed\n", "Note: Dynamic gmin stepping completed\n"),
+])
+def test_op_method_takes_the_last_resort_in_either_order(tmp_path, first, second):
+    (tmp_path / "run.log").write_text(first + second + DONE)
+    assert measure.op_method(tmp_path / "run.log") == 2
+
+
+def test_op_method_refuses_a_missing_or_cut_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.op_method(tmp_path / "run.log")
+    (tmp_path / "run.log").write_text("Note: Starting dynamic gmin stepping\nTrying gmin =   1.0E-03 ")
+    with pytest.raises(measure.MeasureError):
+        measure.op_method(tmp_path / "run.log")
+
+
+@pytest.mark.parametrize("values, expected", [([0.2, -0.7, 0.5], -0.7), ([-0.2, 0.7, -0.5], 0.7), ([0.7, -0.2], 0.7)])
+def test_largest_keeps_the_sign_in_either_order(values, expected):
+    assert measure.largest(values) == expected
+    assert measure.largest(values[::-1]) == expected
+
+
+def test_largest_refuses_nothing_or_nan():
+    with pytest.raises(measure.MeasureError):
+        measure.largest([])
+    with pytest.raises(measure.MeasureError):
+        measure.largest([0.1, float("nan")])

@@ -9,7 +9,12 @@ import pytest
 BENCHES = Path(__file__).resolve().parents[1] / "benches"
 
 
-def run_post(bench, folder):
+NEWTON_LOG = "Circuit: * run at tt\nNo. of Data Rows : 81\nNote: Simulation executed from .control section\n"
+
+
+def run_post(bench, folder, log=NEWTON_LOG):
+    if log is not None:
+        (folder / "run.log").write_text(log)
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
     result = subprocess.run([sys.executable, str(BENCHES / "post.py"), bench], capture_output=True, text=True,
                             env=environment)
@@ -219,3 +224,45 @@ def test_trim_search_away_from_the_operating_point_gives_no_figure(tmp_path):
     code, figures, _ = run_post("trim_search", tmp_path)
     assert code != 0
     assert "trimmed_pct" not in figures
+
+
+def test_operating_point_method_is_printed(tmp_path):
+    grid = np.linspace(-0.5, 0.5, 9)
+    rows = [[vx, vx, vy, 1.5 + 3.2 * vx * vy, 2.4, 1.05, 10e-6] for vy in grid for vx in grid]
+    write(tmp_path / "transfer.dat", ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"], rows)
+    code, figures, _ = run_post("transfer", tmp_path)
+    assert code == 0 and figures["op_method"] == [0.0]
+    fallback = "Note: Starting dynamic gmin stepping\nNote: Transient op started\n" + NEWTON_LOG
+    code, figures, _ = run_post("transfer", tmp_path, log=fallback)
+    assert code == 0 and figures["op_method"] == [3.0]
+
+
+def test_operating_point_method_needs_the_log(tmp_path):
+    grid = np.linspace(-0.5, 0.5, 9)
+    rows = [[vx, vx, vy, 1.5 + 3.2 * vx * vy, 2.4, 1.05, 10e-6] for vy in grid for vx in grid]
+    write(tmp_path / "transfer.dat", ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"], rows)
+    code, figures, message = run_post("transfer", tmp_path, log=None)
+    assert code != 0 and "op_method" not in figures and "run.log" in message
+
+
+def common_mode_records(folder, vout_of):
+    points = [(0, 0), (0, 0), (0.5, -0.5), (-0.5, 0.5), (0.5, 0.5)]
+    for number, (vx, vy) in enumerate(points, start=1):
+        write(folder / f"common_mode_{number}.dat", ["scale", "vx", "vy", "vout", "vg", "iref"],
+              [[0, vx, vy, vout_of(vx, vy), 2.4, 10e-6]])
+
+
+def test_common_mode_reads_the_error_against_the_typical_gain(tmp_path):
+    # 4 mV high at every point is 0.5 % FS; the third point 8 mV low is -1 % FS
+    common_mode_records(tmp_path, lambda vx, vy: 1.504 + 3.2 * vx * vy - (0.012 if vx > 0 > vy else 0))
+    code, figures, _ = run_post("common_mode", tmp_path)
+    assert code == 0
+    assert figures["case_error_pct"][0] == pytest.approx(-1.0, abs=1e-6)
+    assert figures["error_pct"][0] == pytest.approx(-1.0, abs=1e-6)
+
+
+def test_common_mode_refuses_a_missing_point(tmp_path):
+    common_mode_records(tmp_path, lambda vx, vy: 1.5 + 3.2 * vx * vy)
+    (tmp_path / "common_mode_4.dat").unlink()
+    code, figures, _ = run_post("common_mode", tmp_path)
+    assert code != 0 and "error_pct" not in figures

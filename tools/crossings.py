@@ -22,7 +22,10 @@ CROSSINGS = [
     ("slow", ["temp=-40", "vdd=3.0", "vcm=1.4"], "slow corner, input common mode 1.4 V"),
     ("fast_hot_low", ["temp=125", "vdd=3.0", "vcm=1.4"], "MOS ff, passives bcs, 125 C, 3.0 V, input common mode 1.4 V (BOTA supply node)"),
 ]
-BENCHES = ["transfer", "mult_ac", "lpf_ac", "servo_loop", "iref_loop", "bota_loop", "outbuf_loop", "supply", "startup"]
+BENCHES = ["transfer", "mult_ac", "lpf_ac", "servo_loop", "iref_loop", "bota_loop", "outbuf_loop", "supply", "startup",
+           "common_mode"]
+# highest op_method taken as found: 0 Newton, 1 gmin stepping, 2 source stepping, 3 the pseudo-transient
+OP_METHOD_MAX = 2
 # the input common mode reaches the transconductors alone
 COMMON_MODE_BENCHES = ["transfer", "mult_ac", "bota_loop"]
 
@@ -54,7 +57,22 @@ def figures(bench, corner, settings):
     if len(logs) != 1 or not values:
         tail = (result.stdout + result.stderr).strip().splitlines()[-2:]
         return None, " ".join(tail) or f"no single run folder under {out}"
-    return values, ""
+    failure = method_failure(values)
+    return (None, failure) if failure else (values, "")
+
+
+def method_failure(values):
+    """Why a run's figures do not stand for lack of a proper operating point, or an empty string."""
+    method = values.get("op_method")
+    if method is None:
+        return "no op_method printed"
+    try:
+        number = float(method)
+    except ValueError:
+        return f"op_method {method!r} is not a number"
+    if not 0 <= number <= OP_METHOD_MAX:
+        return f"operating point not found by Newton, gmin or source stepping (op_method {method})"
+    return ""
 
 
 def commit():
@@ -93,7 +111,8 @@ def main(argv=None):
         "multiplier core with every other block on the schematic.",
         "Each row is one `signoff sim` run of the bench at the crossing given, without mismatch samples. The",
         "crossing corners are defined in tools/crossings.toml, the common-mode runs use the slow corner of the",
-        "specification. A failed run is recorded with its message.",
+        "specification. A failed run is recorded with its message; a run whose operating point needed the",
+        "pseudo-transient (op_method 3) counts as failed.",
         "",
         "| bench | corner and settings | case | figures |",
         "|---|---|---|---|",

@@ -1,0 +1,58 @@
+# Operating points by Newton from a nodeset
+
+## What failed
+- In the clean-clone CI run at 8f7b7d1 the sign-off noted that outbuf_loop and supply found
+  their operating point only through ngspice's transient fallback. Earlier runs noted the same
+  for transfer at ff, -40 C, 3.3 V and for bota_loop at slow (note extracted-float-nets).
+- The one change that met the stretch linearity row (R_p strips of 1/25 um, note
+  linearity-stretch) was withdrawn because five runs timed out in the pseudo-transient after gmin
+  and source stepping had failed.
+- At slow, with X at 1.4 V and Y at 1.0 V of common mode, Vx = +0.5 V and Vy = -0.5 V, reached
+  by alter from the preceding points, dynamic gmin, true gmin and source stepping all failed and
+  the transient operating point then stopped on a too small timestep. The same point converged
+  at tt and fast, and a transient that walked to it gave -0.63 % FS.
+
+## Cause
+- The decks ran `optran 1 1 1 ...`, which skips plain Newton. ngspice's dynamic gmin stepping and
+  its source stepping both clear the node voltages before they start, so every method that was
+  tried began from zero volts on every node. From there the channel has three solutions
+  (the reference at zero current, the servo with its triode devices off, and the operating
+  state), and the 264 floating rppd-body nets of the extracted core leave the matrix near
+  singular, so the stepping could stall between them.
+- Nothing told the starting point where the loops should sit.
+
+## Fix
+- cells/pilwatt_nodeset.sp holds a .nodeset of the loop nodes (vg and the servo output, vag, the
+  servo's error, level and first-stage nodes, the reference's gate and drive, the five BOTA gate
+  lines, vt and vf). Each value is a hand figure at zero input and tt, from the kit's device
+  figures in the square law, with its reason beside it. Nodes that follow the supply are written
+  as {vdd - x}. No value is taken from a simulation output.
+- The file is included inside pilwatt_open, so every bench that instantiates the channel, open
+  or closed, reads it, and so does an integrator's own deck.
+- Every channel deck runs `optran 0 1 1 0.1u 10u 0`: plain Newton first, then gmin stepping and
+  source stepping. ngspice holds the nodeset during the first iterations of each method, so the
+  stepping starts in the channel's own state as well. The pseudo-transient that ngspice still
+  tries last is cut to 10 us, which cannot settle the channel, so it can only end in a wrong
+  point or a failed run and never in a 30-minute time-out.
+- Each post script prints op_method, the last resort that any operating point of the run needed
+  (0 Newton, 1 gmin stepping, 2 source stepping, 3 pseudo-transient), read from ngspice's own
+  notes in run.log (benches/measure.py, op_method). The rows op_* of signoff/pilwatt.toml hold it
+  at 2 or less for every corner, supply and temperature point and mismatch sample of the benches
+  that take an operating point. The start-up and offset benches start from zero with `uic` and
+  take none.
+- The I_ref and vg windows of the post scripts stay, since a nodeset can also steer Newton into a
+  wrong state.
+- benches/common_mode.sp walks to the case above and to its mirror, with a row op_common_mode.
+
+## Results
+Single benches on the extracted core, `signoff sim signoff/pilwatt.toml BENCH --corner C`:
+- common_mode at slow: every point by dynamic gmin stepping (op_method 1), the case at
+  -0.628 % FS against 1.5 V + 3.2 Vx Vy, 57 s.
+- outbuf_loop at slow: 84.30 deg by gmin stepping in 44 s, where the pseudo-transient took 332 s.
+- bota_loop at slow: 64.00 deg by gmin stepping in 51 s.
+- transfer at tt: the same figures as before (gain 3.2165 1/V, linearity 0.636 % FS), gmin
+  stepping at all 10 runs.
+
+Plain Newton alone does not converge yet: its first iteration meets a singular matrix at nodes
+such as xdut.x1.xbx.tail_source1 and the internal nodes of rppd strips, before the nodeset has
+any effect. Dynamic gmin stepping from the nodeset then converges at its first step.
