@@ -53,6 +53,14 @@ Single benches on the extracted core, `signoff sim signoff/pilwatt.toml BENCH --
 - transfer at tt: the same figures as before (gain 3.2165 1/V, linearity 0.636 % FS), gmin
   stepping at all 10 runs.
 
-Plain Newton alone does not converge yet: its first iteration meets a singular matrix at nodes
-such as xdut.x1.xbx.tail_source1 and the internal nodes of rppd strips, before the nodeset has
-any effect. Dynamic gmin stepping from the nodeset then converges at its first step.
+- supply at tt and at 3.3 V, 27 C, trim_search at tt with 3 samples, servo_loop at fast,
+  mult_ac at slow and transfer at fast with its nine supply and temperature points: every
+  operating point by dynamic gmin stepping.
+
+Plain Newton alone does not converge. Its first iteration meets a singular matrix at internal
+nodes of the kit's device models (the PSP source and noise nodes, an rppd strip's inner node)
+and at xdut.x1.xbx.tail_source1, before the nodeset has any effect, and dynamic gmin stepping from
+the nodeset then converges. The schematic does the same: common_mode at tt with `--schematic`
+(the drawn core as its schematic) failed plain Newton on the same kind of nodes and converged by
+gmin stepping at all five points. So the extraction's floating rppd-body nets are not what stops
+plain Newton, and no deck copy with those nets tied was needed.
