@@ -1,8 +1,10 @@
 * SERVO
 * vag: the 10/16 um diode at 5 uA, VT + sqrt(5 uA / 51.6 uA/V2) = 0.58 + 0.31
 .nodeset v(vag)=0.89
-* vg: vag + VT3 with 0.89 V of source-bulk bias (0.80) + the triode overdrive of about 0.45 V
-.nodeset v(vg)=2.14 v(servo_out)=2.14
+* vg: the middle of the hand range over corners, 2.17 V (ff, 125 C) to 2.67 V (ss, -40 C). Newton
+* from a start below the servo's point ran into singular matrices at -40 C (2.14 V, the tt figure
+* vag + VT3 with body effect + 0.45 V of triode overdrive, failed at ff and at ss)
+.nodeset v(vg)=2.42 v(servo_out)=2.42
 * level and error node: vdd less 8 uA through 30 kOhm and the 8/2 um PMOS diode with body effect (1.08)
 .nodeset v(xsrv.level)={vdd-1.32} v(ps1)={vdd-1.32}
 * first stage: vdd less the source-gate voltage of the 16/2 um output PMOS at 4 uA (0.85), and of

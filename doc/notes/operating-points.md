@@ -44,6 +44,20 @@
   wrong state.
 - benches/common_mode.sp walks to the case above and to its mirror, with a row op_common_mode.
 
+## What failed next
+`make crossings` at 3c9799d (tools/crossings.py -j 3) gave no figure for three runs, all at
+-40 C and 3.0 V: lpf_ac at fast_cold_low, common_mode at ss_passives_bcs (its second point) and
+bota_loop at slow with a 1.0 V common mode (two of its four points). Dynamic gmin, true gmin and
+source stepping failed, the 10 us pseudo-transient left vg at 3.0 V, and the post scripts refused
+the state. The nodeset then held vg at 2.14 V, the tt figure vag + VT3 + 0.45 V of triode
+overdrive, while those points sit at 2.45 to 2.70 V. Copies of the three decks run by hand with
+only the vg value changed: 2.29 and 2.35 V still failed lpf_ac at fast_cold_low, 2.40, 2.45 and
+2.55 V converged by gmin stepping in all three, and the decks with no nodeset at all converged
+as well. The nodeset now holds vg at 2.42 V, the middle of the hand range of vg over the corners
+(2.17 to 2.67 V, from the design review of the servo), and the same copies of the three decks,
+of transfer at ff_passives_wcs, servo_loop at fast_hot_low and outbuf_loop at ff_passives_wcs all
+converged by gmin stepping with it.
+
 ## Results
 Single benches on the extracted core, `signoff sim signoff/pilwatt.toml BENCH --corner C`:
 - common_mode at slow: every point by dynamic gmin stepping (op_method 1), the case at
