@@ -363,3 +363,49 @@ largest step 0.385 % FS, the smallest 0.314 % FS and no step the wrong way; the 
 agree and leak at most 41 pA at ff, 125 C, 3.6 V (0.0015 % FS); the supply current grows by 1.4 to
 1.6 uA; the slowest code change (00000 to +1) settles in about 22 us. The reader did not run the
 whole channel, the benches' CPU time or the trim search's operating points.
+
+Cases of the margins work
+-------------------------
+
+The margins work (operating points, stretch linearity, supply current, bandwidth, supply
+rejection) found these cases with single benches and the crossing runs. Each row names the run
+that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - Operating points of outbuf_loop and supply, and before them of transfer and bota_loop at
+       some corners, were found only by ngspice's pseudo-transient, and a change of the squarer's
+       R_p strips timed out in it at five runs. gmin and source stepping cleared every node to
+       zero volts before they started.
+     - major
+     - A hand nodeset of the loop nodes inside the top cell (cells/pilwatt_nodeset.sp), plain
+       Newton first and then gmin and source stepping, and a 10 us pseudo-transient that cannot
+       settle the channel. Every post script prints op_method.
+     - Rows op_* at every corner, supply and temperature point and mismatch sample;
+       ``make crossings``
+   * - At slow, X at 1.4 V and Y at 1.0 V of common mode with Vx = +0.5 V and Vy = -0.5 V, reached
+       by alter from the preceding points: every stepping method failed, then the transient
+       operating point stopped on a too small timestep.
+     - major
+     - The same nodeset. The point converges by gmin stepping at -0.628 % FS against
+       1.5 V + 3.2 Vx Vy.
+     - Bench common_mode, row op_common_mode at every corner; ``make crossings``
+   * - With vg held at its tt hand figure (2.14 V), three runs at -40 C and 3.0 V found no
+       operating point: lpf_ac at fast_cold_low, common_mode at ss_passives_bcs and bota_loop at
+       slow with a 1.0 V common mode. Their points sit at 2.45 to 2.70 V.
+     - major
+     - vg is held at 2.42 V, the middle of its hand range over corners. Copies of the failing
+       decks converged from 2.40 V up and failed from 2.35 V down.
+     - ``make crossings``; doc/notes/operating-points.md
+   * - Plain Newton fails at its first iteration on a singular matrix at internal nodes of the
+       kit's device models, on the schematic as on the extracted core.
+     - minor
+     - None in the circuit: gmin stepping from the nodeset converges at every point tried, and
+       op_method reads 1. The extraction's floating rppd-body nets are not the cause.
+     - common_mode at tt with ``--schematic``; rows op_*
