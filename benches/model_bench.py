@@ -332,7 +332,9 @@ def main(argv):
         print(f"usage: model_bench.py {{{','.join(BENCHES)}}}", file=sys.stderr)
         return 2
     try:
-        BENCHES[argv[1]](model_params.run_folder())
+        folder = model_params.run_folder()
+        BENCHES[argv[1]](folder)
+        post.emit("op_method", model_params.op_method(folder))
     except measure.MeasureError as error:
         print(f"model {argv[1]}: no figure: {error}", file=sys.stderr)
         return 1

@@ -194,6 +194,14 @@ def simulate(folder, name, deck, records):
     return {record: measure.read_table(folder / f"{record}.dat", columns) for record, columns in records.items()}
 
 
+def op_method(folder):
+    """Last resort that any operating point of the decks run by simulate() needed."""
+    logs = sorted(Path(folder).glob("model_*.log"))
+    if not logs:
+        raise measure.MeasureError(f"{folder}: no ngspice log")
+    return max(measure.op_method(log) for log in logs)
+
+
 def header():
     return (f".include {environment_file('SIGNOFF_HEADER')}\n"
             f".include {environment_file('SIGNOFF_NETLIST')}\n"

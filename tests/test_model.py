@@ -361,3 +361,18 @@ def test_trim_steps_the_wrong_way_fail(up, down):
 def test_trim_steps_of_a_garbled_record_fail():
     with pytest.raises(measure.MeasureError):
         model_params.trim_steps(1.5, float("nan"), 1.45)
+
+
+def test_model_op_method_takes_the_worst_deck(tmp_path):
+    done = "Note: Simulation executed from .control section\n"
+    (tmp_path / "model_bias.log").write_text("Note: Dynamic gmin stepping completed\n" + done)
+    (tmp_path / "model_core.log").write_text(done)
+    (tmp_path / "command.log").write_text("signoff's own log, no ngspice notes\n")
+    assert model_params.op_method(tmp_path) == 1
+    (tmp_path / "model_core.log").write_text("Note: Transient op started\n" + done)
+    assert model_params.op_method(tmp_path) == 3
+
+
+def test_model_op_method_needs_a_log(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        model_params.op_method(tmp_path)
