@@ -16,7 +16,8 @@ from rules import RuleError, read_layer_map
 # schematic's strips with it.
 PAIR = dict(w=8.0, l=8.0, fingers=1, series=2, parallel=1)  # M1, M2: two 8/8 in series, 128 um2 a side for offset
 TRIODE = dict(w=6.0, l=4.0, fingers=1, units=2)  # M3, M4: 6/4, half in each row
-RP = dict(w=1.0, l=23.0, series=2)  # R_p: 46 squares, about 12 kOhm, 60 % of R
+RP = dict(w=1.0, l=25.0, series=2)  # R_p: 50 squares, about 13 kOhm
+RCM = dict(series=6)  # R_cm across each triode device: six R_p strips, 150 squares, about 39 kOhm
 
 # The conveyor's groups give the drawn unit and each device's unit count, because one group
 # holds devices of several widths.
@@ -236,17 +237,21 @@ def core(devices):
                                                  PAIR["parallel"])
     pairs = group("pairs", "nmos", devices["pair"], arrange([f"{x}{side}" for x in order for side in (1, 2)], units))
 
-    # triode devices and R_p
+    # triode devices, R_p and R_cm; each side's R_cm strips follow its R_p strip
     names = [f"{x}{side}" for x in order for side in (1, 2)]
-    triode_units, rp_units = {}, {}
+    triode_units, rp_units, strips = {}, {}, {}
     for x in order:
         for side in (1, 2):
             triode_units[f"{x}{side}"] = mos_units(devices["triode"], {"d": f"x{x}.t{side}", "g": "vg", "s": "vag"},
                                                    TRIODE["units"])
             rp_units[f"{x}{side}"] = chain_units(devices["rp"], f"{x}{side}", f"x{x}.t{side}", f"x{x}.rp{side}",
                                                  RP["series"])
+            rp_units[f"{x}{side}c"] = chain_units(devices["rp"], f"x{x}.t{side}", "vag", f"x{x}.rc{side}",
+                                                  RCM["series"])
+            strips.update({f"{x}{side}": RP["series"], f"{x}{side}c": RCM["series"]})
     triodes = group("triodes", "nmos", devices["triode"], arrange(names * (TRIODE["units"] // 2), triode_units))
-    rp = group("rp", "res", devices["rp"], arrange(interleave(names, dict.fromkeys(names, RP["series"])), rp_units))
+    pattern = [name + end for name in names for end in ("", "c")]
+    rp = group("rp", "res", devices["rp"], arrange(interleave(pattern, strips), rp_units))
 
     # conveyor devices, as in cells/cci.sp
     nets = dict(

@@ -11,8 +11,9 @@ OUTPUT = Path(__file__).resolve().parents[1] / "cells" / "replica.sp"
 # follow it and the script is run again (make replica).
 PAIR_UNIT = (8, 8)       # M1, M2 unit w, l in um
 PAIR_SERIES = 2          # units in series in one core side, W/L 8/16 = 0.5
-STRIP_UNIT = (1, 23)     # R_p strip w, l in um
-STRIP_SERIES = 2         # strips in series in one core arm, 46 squares
+STRIP_UNIT = (1, 25)     # R_p and R_cm strip w, l in um
+STRIP_SERIES = 2         # R_p strips in series in one core arm, 50 squares
+CM_SERIES = 6            # R_cm strips in series across one core triode device, 150 squares
 TRIODE_UNIT = (3, 4)     # M3, M4 unit w, l in um
 TRIODE_PARALLEL = 2      # units in parallel in one core device, W/L 6/4 = 1.5
 
@@ -81,6 +82,7 @@ def netlist():
     triode_wl = (f"W/L {SCALE * TRIODE_PARALLEL} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g}"
                  f" = {TRIODE_PARALLEL * TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device")
     strip_note = f"{STRIP_SERIES * STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's arm"
+    cm_note = f"{CM_SERIES * STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's R_cm"
     area = SCALE ** 2
     out = [".subckt replica vdd vss vg vag ibias ps1 ps0", ""]
 
@@ -139,6 +141,11 @@ def netlist():
         f"* {SCALE * TRIODE_PARALLEL} strings of {SCALE} of the core's {TRIODE_UNIT[0]:g}/{TRIODE_UNIT[1]:g} um units, at its W/L and {area} times its area",
         *array("m3", "t1", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
         *array("m4", "t2", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
+        "",
+        "* R1 COMMON-MODE RESISTORS",
+        f"* {SCALE} strings of {SCALE * CM_SERIES} of the same strips across each triode part, at the core's square count",
+        *resistor_array("rc1", "t1", "vag", STRIP_UNIT, cm_note, CM_SERIES),
+        *resistor_array("rc2", "t2", "vag", STRIP_UNIT, cm_note, CM_SERIES),
         "",
         "* R0 SQUARING PAIR",
         "* The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input",
