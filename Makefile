@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RUN ?= build/signoff/pilwatt
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench trim-mismatch datasheet-plots model model-linearity model-spectrum
+.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench trim-mismatch datasheet-plots model model-linearity model-spectrum fine-bench linearity-fine
 
 # main job: the power bench at the typical corner
 demo:
@@ -37,6 +37,9 @@ loop-benches:
 trim-bench:
 	$(PYTHON) tools/trim_sweep_bench.py
 
+fine-bench:
+	$(PYTHON) tools/transfer_fine_bench.py
+
 # replica squarers from the core squarer's units
 replica:
 	$(PYTHON) tools/replica_netlist.py
@@ -59,6 +62,11 @@ startup-mismatch: layout
 trim-mismatch: layout
 	$(PYTHON) tools/record_run.py doc/trim_mismatch.md "Trim sweep under mismatch" -- \
 		signoff sim signoff/pilwatt.toml trim_sweep --corner tt --samples 10 -j 3 --out build/trim-mismatch
+
+# transfer on a 41 x 41 grid at fast, extracted core, recorded with its commit
+linearity-fine: layout
+	$(PYTHON) tools/record_run.py doc/linearity_fine.md "Linearity on a fine grid" -- \
+		signoff sim tools/linearity_fine.toml transfer_fine --corner fast --samples 0 -j 1 --out build/linearity-fine
 
 # Verilog-A model of the channel, compiled by OpenVAF
 model: build/model/pilwatt.osdi

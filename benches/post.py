@@ -43,10 +43,10 @@ def read_state(path):
 
 # BENCHES
 
-def transfer(folder):
-    table = measure.read_table(folder / "transfer.dat", ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"])
-    if table["vx"].size != 81:
-        raise measure.MeasureError(f"transfer grid has {table['vx'].size} points, expected 81")
+def transfer(folder, record="transfer.dat", points=81):
+    table = measure.read_table(folder / record, ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"])
+    if table["vx"].size != points:
+        raise measure.MeasureError(f"transfer grid has {table['vx'].size} points, expected {points}")
     check_state(1e6 * table["iref"].min(), table["vg"].min())
     check_state(1e6 * table["iref"].max(), table["vg"].max())
     _, gain, linearity = measure.fit_product(table["vx"], table["vy"], table["vout"])
@@ -211,6 +211,7 @@ def trim_search(folder):
 
 BENCHES = {
     "transfer": transfer,
+    "transfer_fine": lambda folder: transfer(folder, "transfer_fine.dat", 41 * 41),
     "offset": offset,
     "mult_ac": mult_ac,
     "core_ac": core_ac,

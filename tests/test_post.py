@@ -53,6 +53,61 @@ def test_transfer_with_a_short_grid_gives_no_figure(tmp_path):
     assert code != 0 and not figures
 
 
+
+COLUMNS = ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"]
+
+
+def fine_grid(bow, vg_low_first=True):
+    # vx squared less its grid mean is orthogonal to 1 and to vx vy on the symmetric grid, so the
+    # fit keeps the gain and leaves a residual of bow (0.25 - 0.0875) at the grid edge
+    grid = np.linspace(-0.5, 0.5, 41)
+    mean = np.mean(grid ** 2)
+    rows = []
+    for row, vy in enumerate(grid):
+        vg = 2.4 if (row < 20) == vg_low_first else 2.5
+        for vx in grid:
+            rows.append([vx, vx, vy, 1.5 + 3.1 * vx * vy + bow * (vx ** 2 - mean), vg, 1.05, 10e-6])
+    return rows
+
+
+@pytest.mark.parametrize("bow", [0.02, -0.02])
+def test_transfer_fine_known_bow(tmp_path, bow):
+    write(tmp_path / "transfer_fine.dat", COLUMNS, fine_grid(bow))
+    code, figures, _ = run_post("transfer_fine", tmp_path)
+    assert code == 0
+    assert figures["gain"][0] == pytest.approx(3.1, rel=1e-6)
+    assert figures["linearity_pct"][0] == pytest.approx(100 * 0.02 * 0.1625 / 0.8, rel=1e-4)
+
+
+@pytest.mark.parametrize("low_first", [True, False])
+def test_transfer_fine_takes_the_highest_vg(tmp_path, low_first):
+    write(tmp_path / "transfer_fine.dat", COLUMNS, fine_grid(0.0, low_first))
+    code, figures, _ = run_post("transfer_fine", tmp_path)
+    assert code == 0 and figures["vg_max_v"][0] == pytest.approx(2.5)
+
+
+def test_transfer_fine_refuses_the_coarse_grid(tmp_path):
+    grid = np.linspace(-0.5, 0.5, 9)
+    rows = [[vx, vx, vy, 1.5 + 3.1 * vx * vy, 2.4, 1.05, 10e-6] for vy in grid for vx in grid]
+    write(tmp_path / "transfer_fine.dat", COLUMNS, rows)
+    code, figures, message = run_post("transfer_fine", tmp_path)
+    assert code != 0 and not figures and "1681" in message
+
+
+def test_transfer_fine_refuses_a_garbled_record(tmp_path):
+    write(tmp_path / "transfer_fine.dat", COLUMNS, fine_grid(0.02))
+    lines = (tmp_path / "transfer_fine.dat").read_text().splitlines()
+    lines[700] = lines[700].replace("e", "x", 1)
+    (tmp_path / "transfer_fine.dat").write_text("\n".join(lines) + "\n")
+    code, figures, message = run_post("transfer_fine", tmp_path)
+    assert code != 0 and not figures and "unparsed" in message
+
+
+def test_transfer_fine_without_its_record_gives_no_figure(tmp_path):
+    write(tmp_path / "transfer.dat", COLUMNS, fine_grid(0.02))
+    code, figures, message = run_post("transfer_fine", tmp_path)
+    assert code != 0 and not figures and "no such file" in message
+
 def test_missing_record_gives_no_figure(tmp_path):
     code, figures, message = run_post("power", tmp_path)
     assert code != 0 and not figures and "no such file" in message
