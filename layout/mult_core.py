@@ -25,7 +25,7 @@ COPY = dict(w=8.0, l=8.0, fingers=1, units=1)  # one squarer side, xkn1a over xk
 SOURCE = dict(w=10.0, l=8.0, fingers=1, units=dict(mk1=6, mk2=6, mkd=2, mkb=1))  # 60/8, 60/8, 20/8, 10/8
 CASCODE = dict(w=5.0, l=1.0, fingers=1, units=dict(cg1=4, cg2=4, cgb=2))  # 20/1, 20/1, 10/1
 ZERO = dict(w=8.0, l=8.0, fingers=1, units=dict(zd=2, z1=2, z2=2, z3=2))  # 16/8 each
-BRANCH = dict(w=6.0, l=3.0, fingers=1, units=dict(m1a=2, m1b=2, m3=2, m2=2, m2c=2))  # 12/3 each
+BRANCH = dict(w=5.0, l=2.5, fingers=1, units=dict(m1a=2, m1b=2, m3=2, m2=2, m2c=2))  # 10/2.5 each
 BRANCH_R = dict(w=2.0, l=38.5, series=dict(r1a=8, r1b=8, r3=8, r2=6, r2c=6))  # 308 um and 231 um
 ZERO_R = dict(w=1.0, l=30.75, series=dict(rzd=20, rz1=20, rz2=20, rz3=20))  # 615 um
 SOURCE_R = dict(w=2.0, l=29.5, series=dict(rk1=12, rk2=12))  # 354 um

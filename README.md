@@ -146,7 +146,8 @@ and the arrays follow from it. Each array has two rows, the second the mirror of
 
 - The squarer pairs form one array, A C B D over D B C A, with the series halves of M1 and M2
   split over the rows and the two sides of each squarer next to each other.
-- The triode devices and the R_p strips follow the same order in a second array.
+- The triode devices follow the same order in a second array. Beside them, each side's R_p strip is
+  followed by the strips of its R_cm, the linear resistor across its triode device.
 - The conveyor's standing-current sources alternate xmk1 and xmk2 in 10/8 um units, with xmkd and
   xmkb between them. The copy of one squarer side (xkn1a over xkn1b) sits beside them.
 - The A and B and the C and D branches share one array, xm2 xm1a xm3 xm1b xm2c, so xm3 lies between

@@ -42,6 +42,99 @@ time-out in their operating point, after gmin and source stepping had failed and
 pseudo-transient started. Every figure that the run did give met its row, the stretch linearity
 row among them (1.162 % FS at fast), and both planted faults were caught.
 
-Result: the change was withdrawn, and the channel keeps its 1/23 um strips. The stretch row stays
-missed at fast (1.545 % FS), with three attempts recorded here. Adopting attempt 2 needs an
-operating-point method that converges with the changed core at those points first.
+That change was withdrawn, and the channel kept its 1/23 um strips until the attempts below.
+
+## Attempts with the vg headroom
+
+Every attempt below is single transfer runs on the schematic (`signoff sim signoff/pilwatt.toml
+transfer --corner C --at temp=T --at vdd=V --schematic --samples 0`, and `signoff sim
+tools/crossings.toml transfer --corner X ...` for the crossings, with the settings of
+tools/crossings.py), with the replica typed out again each time. Two bars hold the design in a
+window: vg at most 0.3 V below the 3.0 V supply at slow and at every crossing, and vg at least
+2.0 V, below which the post script takes the servo for out of regulation. The highest vg falls at
+ss_passives_bcs (MOS ss, rppd bcs, -40 C, 3.0 V), the lowest at ff_passives_wcs (MOS ff, rppd wcs,
+125 C, 3.6 V), and the worst linearity at fast_hot_low with a 1.4 V common mode (fhl14 below).
+
+### The vg budget
+vg = vag + VT3 + Vov3, with VT3 raised by the body effect at vag. Operating point at zero input,
+schematic:
+
+| design, crossing | vag (V) | VT3 (V) | Vov3 (V) | vg (V) |
+|---|---|---|---|---|
+| 1/23 um strips, ss_passives_bcs | 1.102 | 0.944 | 0.654 | 2.700 |
+| 1/23 um strips, ff_passives_wcs | 0.903 | 0.686 | 0.614 | 2.203 |
+| adopted (attempt 8), ss_passives_bcs | 1.102 | 0.943 | 0.597 | 2.642 |
+| adopted (attempt 8), ff_passives_wcs | 0.903 | 0.685 | 0.482 | 2.070 |
+
+vag and VT3 alone take 0.457 V of the 0.7 V window between the two crossings, and neither can move
+without moving the squarers (vag is VT1 + V0 by design). The window left to Vov3 is what limits the
+linearity: a larger R_p share needs a wider triode device, whose overdrive falls more at 125 C
+than at -40 C, because the triode part grows with temperature while R_p hardly does.
+
+### Results
+
+| attempt | R_p strips | triode units | R_cm | linearity fast / fhl14 (% FS) | vg at ss_passives_bcs / ff_passives_wcs (V) |
+|---|---|---|---|---|---|
+| before | 2 x 1/23 um | 3/4 um | none | 1.544 / 1.783 | 2.700 / 2.203 |
+| 4 (attempt 2 as it was) | 2 x 1/25 um | 3/4 um | none | 1.161 / 1.389 | 2.747 / 2.230 |
+| 5a | 2 x 1/27 um | 3.5/4 um | none | 1.097 / 1.323 | 2.725 / 2.186 |
+| 5b | 2 x 1/29 um | 4/4 um | none | 0.971 / 1.195 | 2.723 / 2.156 |
+| 5c | 2 x 1/29 um | 5/4 um | none | 1.385 / 1.622 | 2.622 / 2.067 |
+| 5d | 2 x 1/31 um | 5.5/4 um | none | 1.126 / 1.356 | 2.647 / 2.059 |
+| 6 | 2 x 1/33 um | 3.5/2, 5.25/3, 7/4, 14/8 um | none | 1.099 to 1.168 at fast | 2.616 to 2.627 |
+| 7 | 2 x 1/23 um | 3/4 um, floating | 2 x 1/100 um | 0.539 at fast | 2.533 / 1.96 (refused) |
+| 8, adopted | 2 x 1/25 um | 3/4 um | 6 x 1/25 um | 0.994 / 1.216 | 2.642 / 2.070 |
+
+- Attempt 4: the 13 kOhm strips of attempt 2 put vg at 2.747 V at ss_passives_bcs, past the
+  2.70 V bar, although slow itself stays at 2.698 V.
+- Attempt 5: longer strips with wider triode units trade along one line. Every case that meets the
+  2.70 V bar (5c, 5d) has lost most of the gain in linearity, and 5d leaves 59 mV above the 2.0 V
+  floor at ff_passives_wcs.
+- Attempt 6: the unit's geometry at one W/L moves vg by 11 mV at most, so it is no lever.
+- Attempt 7: M3 and M4 in series from t1 to t2 with their midpoint free, and the common mode set by
+  rppd strips to vag. The triode part then carries no common-mode lift, but its drain end nears
+  weak inversion at 125 C, and the quartic turns compressive (q of -2.0 % FS at fast, -8.0 % FS
+  with R_p at half). vg fell to 1.96 V at ff_passives_wcs, outside the window.
+- Attempt 8: R_cm, a linear rppd path from each t node to vag, across the triode device. The
+  common-mode lift of t1 and t2, which is the squarer's quartic, is shared with R_cm, and the
+  share left to the triode device falls most at 125 C, where its resistance is largest. R_cm also
+  lowers vg at the cold corners. Its lower limit is the 2.0 V floor at ff_passives_wcs: 2 x 1/50 um
+  (26 kOhm) gave 0.813 % FS at fast but vg 1.98 V at ff_passives_wcs, which the post script
+  refused. 2 x 1/27 um strips, 3.5/4 um units and 2 x 1/70 um gave 1.135 % FS at fhl14 with vg
+  2.037 V at ff_passives_wcs and 2.628 V at ss_passives_bcs. Six strips of the R_p strip (39 kOhm)
+  keep 70 mV above the floor and 58 mV below the bar.
+
+## Adopted design
+Attempt 8 is in cells/squarer.sp, in the replica's R1 (tools/replica_netlist.py, cells/replica.sp)
+and in the drawn core (layout/mult_core.py, R_cm strips next to their side's R_p strip in the same
+array). The conveyor's branch devices changed with it for the bandwidth (note
+conveyor-mirror-bandwidth). Transfer on the extracted core (`signoff sim signoff/pilwatt.toml
+transfer --corner C --at temp=T --at vdd=V --samples 0`, crossings with tools/crossings.toml):
+
+| point | gain (1/V) | linearity (% FS) | vg (V) |
+|---|---|---|---|
+| tt, 27 C, 3.3 V | 3.226 | 0.305 | 2.383 |
+| slow, -40 C, 3.0 V | 3.209 | 0.046 | 2.613 |
+| fast, 125 C, 3.6 V | 3.216 | 0.990 | 2.128 |
+| ss_passives_bcs | 3.200 | 0.190 | 2.642 |
+| ff_passives_wcs | 3.230 | 0.704 | 2.070 |
+| fast_hot_low, 1.4 V common mode | 3.241 | 1.212 | 2.127 |
+
+The goal of 1.2 % FS is missed by 0.012 % FS at fast_hot_low with a 1.4 V common mode. The case
+with 2 x 1/70 um R_cm above meets it there with 37 mV left above the 2.0 V floor, and we kept the
+larger margin instead.
+
+## Operating points
+The gain row's 27 runs on the extracted core (`signoff sim signoff/pilwatt.toml transfer --corner
+tt,slow,fast --samples 0 -j 1`) gave 3.186 to 3.237 1/V, and the stretch row was met at 0.990 %
+FS at fast. Three of those runs found their operating point only in the deck's pseudo-transient,
+after gmin and source stepping failed: tt at -40 C and 3.3 V, tt at 27 C and 3.0 V, and slow at
+-40 C and 3.3 V (2.5 to 4.5 minutes each). The same deck at tt, -40 C, 3.3 V found its point by
+gmin stepping with the core of commit 8f7b7d1, and with R_cm but the conveyor's 12/3 um branch
+devices, so the outcome turns with each new extraction, as in note extracted-float-nets. With
+Newton first (optran 0 1 1 0.1u 10u 0) the two cold points still failed every stepping method.
+A scratch copy of the tt, -40 C, 3.3 V deck with a .nodeset of vg, vag, the reference gate, the
+BOTA gate lines, ps1, ps0, the servo's n1 and level, vt and vf found its point by gmin stepping.
+Its values were read from that run, so it only shows that a start near the working state
+converges. The hand-written nodeset of the channel benches must carry this design's vg (2.38 V at
+tt, 2.61 V at slow, 2.13 V at fast).
