@@ -12,15 +12,16 @@ import transfer_fine_bench  # noqa: E402
 
 
 def table(deck, name):
-    """Break points of a table source, continuation lines included."""
-    text = re.search(rf"^{name} .*? = (.*?)(?=^[^+])", deck, re.S | re.M).group(1)
-    return [(int(index), float(value)) for index, value in re.findall(r"\((\d+), ([-0-9.e]+)\)", text)]
+    """Break points of a pwl source, continuation lines included."""
+    text = re.search(rf"^{name} .*? = pwl\(v\(index\), (.*?)\)$", deck, re.S | re.M).group(1)
+    numbers = [float(item) for item in text.replace("+", " ").replace(",", " ").split()]
+    return [(int(numbers[k]), numbers[k + 1]) for k in range(0, len(numbers), 2)]
 
 
 def walk(deck):
     index = np.arange(41 * 41)
-    x = np.interp(index, *zip(*table(deck, "exs")))
-    y = np.interp(index, *zip(*table(deck, "eys")))
+    x = np.interp(index, *zip(*table(deck, "bxs")))
+    y = np.interp(index, *zip(*table(deck, "bys")))
     return x, y
 
 

@@ -14,11 +14,12 @@ def level(index):
     return -FULL_SCALE + 2 * FULL_SCALE * index / (POINTS - 1)
 
 
-def table(pairs):
-    """A table source body, four points a line."""
-    items = [f"({index}, {value:g})" for index, value in pairs]
-    lines = [" ".join(items[:4])]
-    lines += ["+ " + " ".join(items[start:start + 4]) for start in range(4, len(items), 4)]
+def pwl(name, node, pairs):
+    """A B source holding a pwl function of the sweep index, four points a line."""
+    items = [f"{index}, {value:g}" for index, value in pairs]
+    lines = [f"b{name} {node} 0 v = pwl(v(index), " + ", ".join(items[:4]) + ","]
+    lines += ["+ " + ", ".join(items[start:start + 4]) + "," for start in range(4, len(items), 4)]
+    lines[-1] = lines[-1][:-1] + ")"
     return "\n".join(lines)
 
 
@@ -30,8 +31,7 @@ def sources():
         low, high = level(0), level(POINTS - 1)
         x += [(first, low), (last, high)] if row % 2 == 0 else [(first, high), (last, low)]
         y += [(first, level(row)), (last, level(row))]
-    return (f"exs sx 0 table {{v(index)}} = {table(x)}\n"
-            f"eys sy 0 table {{v(index)}} = {table(y)}")
+    return pwl("xs", "sx", x) + "\n" + pwl("ys", "sy", y)
 
 
 def deck():
@@ -52,7 +52,9 @@ rbg bandgap vref 1k
 
 * INPUTS
 * As in benches/transfer.sp, one sweep index walks the grid row by row and turns at each row end,
-* so every step moves one input by {step_mv:g} mV.
+* so every step moves one input by {step_mv:g} mV. The walk is a B-source pwl function, because an
+* E-source table rounds off its break points: it moves every row end off the grid and the first
+* and last point by 25 mV.
 vindex index 0 0
 {sources()}
 vcm cm 0 {{vcm}}
