@@ -116,13 +116,24 @@ transfer --corner C --at temp=T --at vdd=V --samples 0`, crossings with tools/cr
 | tt, 27 C, 3.3 V | 3.226 | 0.305 | 2.383 |
 | slow, -40 C, 3.0 V | 3.209 | 0.046 | 2.613 |
 | fast, 125 C, 3.6 V | 3.216 | 0.990 | 2.128 |
+| slow_hot (ss, wcs, 125 C, 3.0 V) | 3.237 | 0.978 | 2.298 |
+| fast_hot_low (ff, bcs, 125 C, 3.0 V) | 3.225 | 1.046 | 2.125 |
+| fast_hot_low, 1.4 V common mode | 3.241 | 1.212 | 2.127 |
+| fast_cold_low (ff, bcs, -40 C, 3.0 V) | 3.196 | 0.076 | 2.420 |
 | ss_passives_bcs | 3.200 | 0.190 | 2.642 |
 | ff_passives_wcs | 3.230 | 0.704 | 2.070 |
-| fast_hot_low, 1.4 V common mode | 3.241 | 1.212 | 2.127 |
+| slow, 1.0 V common mode | 3.206 | 0.043 | 2.611 |
+| slow, 1.4 V common mode | 3.217 | 0.111 | 2.615 |
 
-The goal of 1.2 % FS is missed by 0.012 % FS at fast_hot_low with a 1.4 V common mode. The case
+Every crossing found its operating point by gmin stepping. The goal of 1.2 % FS is missed by
+0.012 % FS at fast_hot_low with a 1.4 V common mode. The case
 with 2 x 1/70 um R_cm above meets it there with 37 mV left above the 2.0 V floor, and we kept the
 larger margin instead.
+
+The rows read the 9 x 9 transfer bench, whose source never reaches two of the grid corners (note
+bench-table-source). On the exact grid the same design reads higher at fast: 1.063 % FS on the 81
+points of the 9 x 9 grid and 1.481 % FS on the 41 x 41 grid (doc/linearity_fine.md, extracted
+core). The crossings were not run on the fine grid.
 
 ## Operating points
 The gain row's 27 runs on the extracted core (`signoff sim signoff/pilwatt.toml transfer --corner
