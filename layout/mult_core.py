@@ -237,7 +237,7 @@ def core(devices):
                                                  PAIR["parallel"])
     pairs = group("pairs", "nmos", devices["pair"], arrange([f"{x}{side}" for x in order for side in (1, 2)], units))
 
-    # triode devices, R_p and R_cm; each side's R_cm strips follow its R_p strip
+    # triode devices, and R_p with each side's R_cm strips after its own
     names = [f"{x}{side}" for x in order for side in (1, 2)]
     triode_units, rp_units, strips = {}, {}, {}
     for x in order:
