@@ -132,6 +132,8 @@ Records made outside CI (extracted core, or the model where named):
   grid of 0.94, 0.37 and 2.29 % FS at tt, slow and fast.
 - doc/model_spectrum.md (`make model-spectrum`, commit ef50450, model): 10 ms of the power case,
   a 1 MHz line of 25 to 44 uV at the output.
+- doc/linearity_fine.md (`make linearity-fine`, commit f2882b9, extracted core): the transfer on
+  an exact 41 by 41 grid at fast, 1.481 % FS and 3.205 1/V.
 
 The datasheet, doc/datasheet.md, gathers these figures with the pin table, the trim procedure
 and the plots in doc/plots.
@@ -203,6 +205,8 @@ records the start-up bench with 30 mismatch samples at tt and slow in doc/startu
 10 mismatch samples at tt in doc/trim_mismatch.md, `make model-linearity` records the model's
 linearity on a 41 by 41 grid at each corner in doc/model_linearity.md, and `make model-spectrum`
 records the model's output spectrum over 10 ms of the power case in doc/model_spectrum.md.
+`make fine-bench` types out the transfer bench on a 41 by 41 grid, and `make linearity-fine`
+records it at fast in doc/linearity_fine.md.
 `make datasheet-plots` draws the datasheet plots in doc/plots with matplotlib from the build output of
 one sign-off run, build/signoff/pilwatt unless RUN names another folder, and stops with the name of
 the first input that is missing or unparsed. The plots now committed come from the CI run at commit
