@@ -54,3 +54,11 @@ core, each at its own temperature and supply:
 core_ac of the drawn core's configuration (`signoff sim signoff/mult_core.toml core_ac --corner
 tt,slow,fast --samples 0`) gives 8.138, 8.258 and 7.694 MHz. The other crossings of mult_ac were
 not run again.
+
+The offset bench with 30 samples at tt on the extracted core (`signoff sim signoff/pilwatt.toml
+offset --corner tt --samples 30 -j 2`) gives a sigma of 0.978 % FS and a mean of 0.71 % FS, so
+mean +- 3 sigma spans -2.22 to 3.65 % FS against the +-5 % FS of the row. The CI run at 3aa2935
+gave 1.05 and 0.18 % FS at tt. The new devices change every sample's draws, and the nominal
+offset at tt moved only from 0.237 to 0.260 % FS with the change (`--samples 0`). A contributor
+run (`python3 tools/contributors.py offset -j 2`) stopped on its one-hour time-out on this
+machine and gave no table. Slow and fast were not sampled.
