@@ -87,8 +87,8 @@ than at -40 C, because the triode part grows with temperature while R_p hardly d
 
 - Attempt 4: the 13 kOhm strips of attempt 2 put vg at 2.747 V at ss_passives_bcs, past the
   2.70 V bar, although slow itself stays at 2.698 V.
-- Attempt 5: longer strips with wider triode units trade along one line. Every case that meets the
-  2.70 V bar (5c, 5d) has lost most of the gain in linearity, and 5d leaves 59 mV above the 2.0 V
+- Attempt 5: longer strips with wider triode units trade along one line. The cases that meet the
+  2.70 V bar (5c, 5d) keep 1.36 % FS or more at fhl14, and 5d leaves only 59 mV above the 2.0 V
   floor at ff_passives_wcs.
 - Attempt 6: the unit's geometry at one W/L moves vg by 11 mV at most, so it is no lever.
 - Attempt 7: M3 and M4 in series from t1 to t2 with their midpoint free, and the common mode set by
@@ -126,9 +126,9 @@ transfer --corner C --at temp=T --at vdd=V --samples 0`, crossings with tools/cr
 | slow, 1.4 V common mode | 3.217 | 0.111 | 2.615 |
 
 Every crossing found its operating point by gmin stepping. The goal of 1.2 % FS is missed by
-0.012 % FS at fast_hot_low with a 1.4 V common mode. The case
-with 2 x 1/70 um R_cm above meets it there with 37 mV left above the 2.0 V floor, and we kept the
-larger margin instead.
+0.012 % FS at fast_hot_low with a 1.4 V common mode. The case of attempt 8 with 2 x 1/27 um strips,
+3.5/4 um units and 2 x 1/70 um R_cm meets it there on the schematic with 37 mV left above the
+2.0 V floor, and we kept the larger margin instead.
 
 The rows read the 9 x 9 transfer bench, whose source never reaches two of the grid corners (note
 bench-table-source). On the exact grid the same design reads higher at fast: 1.063 % FS on the 81
@@ -142,7 +142,9 @@ FS at fast. Three of those runs found their operating point only in the deck's p
 after gmin and source stepping failed: tt at -40 C and 3.3 V, tt at 27 C and 3.0 V, and slow at
 -40 C and 3.3 V (2.5 to 4.5 minutes each). The same deck at tt, -40 C, 3.3 V found its point by
 gmin stepping with the core of commit 8f7b7d1, and with R_cm but the conveyor's 12/3 um branch
-devices, so the outcome turns with each new extraction, as in note extracted-float-nets. With
+devices, so at this point the failure came with the branch-device change. Whether it follows the
+devices or the floating body nets of the new extraction (note extracted-float-nets) was not
+traced. With
 Newton first (optran 0 1 1 0.1u 10u 0) the two cold points still failed every stepping method.
 A scratch copy of the tt, -40 C, 3.3 V deck with a .nodeset of vg, vag, the reference gate, the
 BOTA gate lines, ps1, ps0, the servo's n1 and level, vt and vf found its point by gmin stepping.
