@@ -46,7 +46,7 @@ That change was withdrawn, and the channel kept its 1/23 um strips until the att
 
 ## Attempts with the vg headroom
 
-Every attempt below is single transfer runs on the schematic (`signoff sim signoff/pilwatt.toml
+Every attempt below was judged by single transfer runs on the schematic (`signoff sim signoff/pilwatt.toml
 transfer --corner C --at temp=T --at vdd=V --schematic --samples 0`, and `signoff sim
 tools/crossings.toml transfer --corner X ...` for the crossings, with the settings of
 tools/crossings.py), with the replica typed out again each time. Two bars hold the design in a
