@@ -27,5 +27,8 @@ and every one of its 1681 points now lies on the grid to 1e-13 V. At fast on the
 | 41 x 41 grid, exact (doc/linearity_fine.md) | 1.481 | 3.205 |
 
 The finer grid reads higher because the least-squares gain then rests on more inner points and
-leaves more of the quartic at the corners. benches/transfer.sp, which the locked rows read, was
-not changed here and is listed in signoff/pending.
+leaves more of the quartic at the corners.
+
+benches/transfer.sp, which the locked rows read, now walks its grid with the same B-source pwl
+functions, and its post script refuses a record whose grid does not reach 0.5 V within 1 mV on
+both inputs. The model_dc walk (benches/model_bench.py) uses B-source pwl functions as well.
