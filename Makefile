@@ -2,7 +2,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 RUN ?= build/signoff/pilwatt
 
-.PHONY: demo check test signoff pending gmid loop-benches replica crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench trim-mismatch datasheet-plots model model-linearity model-spectrum
+.PHONY: demo check test signoff pending gmid loop-benches replica supply-bench crossings layout rules layout-plot gain-mismatch-slow startup-mismatch trim-bench trim-mismatch datasheet-plots model model-linearity model-spectrum
 
 # main job: the power bench at the typical corner
 demo:
@@ -40,6 +40,10 @@ trim-bench:
 # replica squarers from the core squarer's units
 replica:
 	$(PYTHON) tools/replica_netlist.py
+
+# bench copy of the top level with a supply pin for every block
+supply-bench:
+	$(PYTHON) tools/supply_split.py
 
 # runs at the crossings of the corner ranges, recorded under doc/crossings
 crossings: layout

@@ -171,6 +171,35 @@ def window_mean(time, value, start, stop):
     return float(np.trapezoid(samples, grid) / (stop - start))
 
 
+def settled_mean(time, value, stop, span, tolerance):
+    """Mean of a waveform over the span that ends at stop.
+
+    The span before it must give the same mean within tolerance, so a waveform still moving
+    at stop gives no figure.
+    """
+    if span <= 0 or tolerance <= 0:
+        raise MeasureError("span and tolerance must be positive")
+    last = window_mean(time, value, stop - span, stop)
+    before = window_mean(time, value, stop - 2 * span, stop - span)
+    if abs(last - before) > tolerance:
+        raise MeasureError(f"still moving at {stop:g} s: {before:.6g} then {last:.6g}")
+    return last
+
+
+def step_time(time, value, threshold):
+    """Last instant before a waveform that starts at zero first leaves it by more than threshold."""
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    _finite(time, value)
+    if time.shape != value.shape:
+        raise MeasureError("time and value differ in length")
+    away = np.nonzero(np.abs(value) > threshold)[0]
+    if abs(value[0]) > threshold:
+        raise MeasureError("the waveform does not start at zero")
+    if away.size == 0:
+        raise MeasureError("the waveform never leaves zero")
+    return float(time[away[0] - 1])
+
+
 def value_at(time, value, instant):
     """Waveform value at one instant, by linear interpolation."""
     time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)

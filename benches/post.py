@@ -168,6 +168,36 @@ def supply(folder):
         emit("idd_ua", 1e6 * measure.window_mean(table["time"], table["idd"], start, stop))
 
 
+SUPPLY_BLOCKS = ["reference", "bota_x", "bota_y", "core", "replica", "servo", "trim", "filter", "buffer"]
+SUPPLY_SPAN_S = 40e-6
+SUPPLY_SETTLED_A = 20e-9        # between the means of the last two spans, every block and the total
+SUPPLY_SUM_A = 1e-9             # between the sum of the block pins and the supply source
+FULL_SCALE_INPUT_V = 0.5
+
+
+def supply_blocks(folder):
+    """Current of every block pin, settled at the end of the zero-input span and at the end of the record."""
+    table = measure.read_table(folder / "supply_blocks.dat", ["time", "input", "idd", *SUPPLY_BLOCKS, "vg", "iref"])
+    time = table["time"]
+    step = measure.step_time(time, table["input"], 1e-3)
+    stop = time[-1]
+    late = time >= stop - 2 * SUPPLY_SPAN_S
+    if np.any(np.abs(table["input"][late] - FULL_SCALE_INPUT_V) > 1e-3):
+        raise measure.MeasureError("the input is not at full scale over the last spans")
+    for case, end in (("zero", step), ("full", stop)):
+        check_state(1e6 * measure.window_mean(time, table["iref"], end - SUPPLY_SPAN_S, end),
+                    measure.window_mean(time, table["vg"], end - SUPPLY_SPAN_S, end))
+        total = measure.settled_mean(time, table["idd"], end, SUPPLY_SPAN_S, SUPPLY_SETTLED_A)
+        blocks = {name: measure.settled_mean(time, table[name], end, SUPPLY_SPAN_S, SUPPLY_SETTLED_A)
+                  for name in SUPPLY_BLOCKS}
+        if abs(sum(blocks.values()) - total) > SUPPLY_SUM_A:
+            raise measure.MeasureError(f"block pins carry {1e6 * sum(blocks.values()):.4f} uA against "
+                                       f"{1e6 * total:.4f} uA from the supply ({case} input)")
+        for name, current in blocks.items():
+            emit(f"idd_{name}_{case}_ua", 1e6 * current)
+        emit(f"idd_{case}_ua", 1e6 * total)
+
+
 def power(folder):
     table = measure.read_table(folder / "power.dat", ["time", "vout", "vx", "vy", "vg", "iref"])
     stop = table["time"][-1]
@@ -223,6 +253,7 @@ BENCHES = {
     "startup_ramp": startup_valid,
     "startup_late": startup_valid,
     "supply": supply,
+    "supply_blocks": supply_blocks,
     "power": power,
     "trim_sweep": trim_sweep,
     "trim_search": trim_search,

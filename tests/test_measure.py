@@ -368,3 +368,42 @@ def test_trim_choice_without_records_fails():
         measure.trim_choice([])
     with pytest.raises(measure.MeasureError):
         measure.trim_choice([(40, 1.5)])
+
+
+# SETTLED CURRENTS
+
+def test_settled_mean_of_a_decaying_current():
+    time = np.linspace(0.0, 1e-3, 2001)
+    current = 42e-6 + 8e-6 * np.exp(-time / 20e-6)
+    assert measure.settled_mean(time, current, 1e-3, 40e-6, 1e-9) == pytest.approx(42e-6, abs=1e-12)
+
+
+def test_settled_mean_keeps_the_sign():
+    time = np.linspace(0.0, 1e-3, 2001)
+    assert measure.settled_mean(time, np.full_like(time, -3e-6), 0.6e-3, 40e-6, 1e-9) == pytest.approx(-3e-6)
+
+
+def test_settled_mean_refuses_a_moving_current():
+    time = np.linspace(0.0, 1e-3, 2001)
+    current = 42e-6 + 1e-6 * time / 1e-3
+    with pytest.raises(measure.MeasureError, match="still moving"):
+        measure.settled_mean(time, current, 1e-3, 40e-6, 20e-9)
+
+
+def test_settled_mean_refuses_a_span_before_the_record():
+    time = np.linspace(0.0, 50e-6, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.settled_mean(time, np.ones(101), 50e-6, 40e-6, 1e-9)
+
+
+@pytest.mark.parametrize("level", [0.5, -0.5])
+def test_step_time_of_either_sign(level):
+    time = np.linspace(0.0, 1e-3, 1001)
+    value = np.interp(time, [0.0, 600e-6, 610e-6, 1e-3], [0.0, 0.0, level, level])
+    assert measure.step_time(time, value, 1e-3) == pytest.approx(600e-6)
+
+
+@pytest.mark.parametrize("value", [np.zeros(11), np.full(11, 0.5)])
+def test_step_time_needs_a_step_from_zero(value):
+    with pytest.raises(measure.MeasureError):
+        measure.step_time(np.linspace(0.0, 1e-3, 11), value, 1e-3)

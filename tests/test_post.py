@@ -219,3 +219,55 @@ def test_trim_search_away_from_the_operating_point_gives_no_figure(tmp_path):
     code, figures, _ = run_post("trim_search", tmp_path)
     assert code != 0
     assert "trimmed_pct" not in figures
+
+
+SUPPLY_BLOCKS = ["reference", "bota_x", "bota_y", "core", "replica", "servo", "trim", "filter", "buffer"]
+ZERO_UA = [51.5, 71.6, 71.7, 63.6, 42.3, 15.6, 0.16, 3.6, 20.5]
+FULL_UA = [51.4, 71.5, 71.8, 72.3, 42.2, 15.5, 0.17, 3.5, 20.4]
+
+
+def supply_blocks_record(path, zero=ZERO_UA, full=FULL_UA, total_shift=0.0, drift=0.0, iref=10e-6, final_input=0.5):
+    time = np.linspace(0.0, 1e-3, 2001)
+    step = np.clip((time - 600e-6) / 10e-6, 0.0, 1.0)
+    columns = [1e-6 * (a + (b - a) * step) + drift * time for a, b in zip(zero, full)]
+    total = sum(columns) + total_shift
+    rows = np.column_stack([time, final_input * step, total, *columns, np.full_like(time, 2.4), np.full_like(time, iref)])
+    write(path / "supply_blocks.dat", ["time", "input", "idd", *SUPPLY_BLOCKS, "vg", "iref"], rows)
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_supply_blocks_gives_every_block(tmp_path, order):
+    zero, full = ZERO_UA[::order], FULL_UA[::order]
+    supply_blocks_record(tmp_path, zero, full)
+    code, figures, _ = run_post("supply_blocks", tmp_path)
+    assert code == 0
+    for name, a, b in zip(SUPPLY_BLOCKS, zero, full):
+        assert figures[f"idd_{name}_zero_ua"][0] == pytest.approx(a, abs=1e-6)
+        assert figures[f"idd_{name}_full_ua"][0] == pytest.approx(b, abs=1e-6)
+    assert figures["idd_zero_ua"][0] == pytest.approx(sum(zero), abs=1e-6)
+    assert figures["idd_full_ua"][0] == pytest.approx(sum(full), abs=1e-6)
+
+
+@pytest.mark.parametrize("settings, message", [
+    ({"total_shift": 0.1e-6}, "block pins carry"),
+    ({"drift": 1e-3}, "still moving"),
+    ({"iref": 0.0}, "reference current"),
+    ({"final_input": 0.25}, "not at full scale"),
+])
+def test_supply_blocks_refuses_a_bad_record(tmp_path, settings, message):
+    supply_blocks_record(tmp_path, **settings)
+    code, figures, error = run_post("supply_blocks", tmp_path)
+    assert code != 0 and not figures and message in error
+
+
+def test_supply_blocks_refuses_a_missing_column(tmp_path):
+    supply_blocks_record(tmp_path)
+    lines = (tmp_path / "supply_blocks.dat").read_text().splitlines()
+    (tmp_path / "supply_blocks.dat").write_text("\n".join(" ".join(line.split()[:-1]) for line in lines) + "\n")
+    code, figures, _ = run_post("supply_blocks", tmp_path)
+    assert code != 0 and not figures
+
+
+def test_supply_blocks_refuses_a_missing_record(tmp_path):
+    code, figures, error = run_post("supply_blocks", tmp_path)
+    assert code != 0 and not figures and "no such file" in error
