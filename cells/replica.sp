@@ -77,13 +77,14 @@ xrpt22 rpt2_1 rpt2_2 vss rppd w=1.5u l=307.5u
 xrpt23 rpt2_2 pts2 vss rppd w=1.5u l=307.5u
 
 * TARGET CURRENT
-* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,
-* centred on the fitted gain at tt
-xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density
-xrps1 vdd rps_1 vss rppd w=1.15u l=295.75u ; 268 kOhm, area for matching
-xrps2 rps_1 rps_2 vss rppd w=1.15u l=295.75u
-xrps3 rps_2 rps_3 vss rppd w=1.15u l=295.75u
-xrps4 rps_3 pss vss rppd w=1.15u l=295.75u
+* I_S into the error node, a bank unit scaled by 0.592 in width and by 1/0.592 in resistance,
+* centred on the fitted gain at tt with the replica line an exact quarter of a reference diode
+* unit; the earlier 0.6 was centred on an output unit that gave 1.5 % more
+xps ps1 bank pss vdd sg13_hv_pmos w=18.95u l=4u ; 2.96 uA at the unit's current density
+xrps1 vdd rps_1 vss rppd w=1.15u l=299.6u ; 271 kOhm, area for matching
+xrps2 rps_1 rps_2 vss rppd w=1.15u l=299.6u
+xrps3 rps_2 rps_3 vss rppd w=1.15u l=299.6u
+xrps4 rps_3 pss vss rppd w=1.15u l=299.6u
 
 * R1 SQUARING PAIR
 * Each side is 3 strings of 6 of the core's 8/8 um units in series,

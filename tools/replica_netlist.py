@@ -120,10 +120,11 @@ def netlist():
         *segments("rpt2", "vdd", "pts2", 1.5, 922.5, 3),
         "",
         "* TARGET CURRENT",
-        "* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,",
-        "* centred on the fitted gain at tt",
-        "xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density",
-        *segments("rps", "vdd", "pss", 1.15, 1183, 4, "268 kOhm, area for matching"),
+        "* I_S into the error node, a bank unit scaled by 0.592 in width and by 1/0.592 in resistance,",
+        "* centred on the fitted gain at tt with the replica line an exact quarter of a reference diode",
+        "* unit; the earlier 0.6 was centred on an output unit that gave 1.5 % more",
+        "xps ps1 bank pss vdd sg13_hv_pmos w=18.95u l=4u ; 2.96 uA at the unit's current density",
+        *segments("rps", "vdd", "pss", 1.15, 1198.4, 4, "271 kOhm, area for matching"),
         "",
     ]
 
