@@ -52,3 +52,10 @@ def test_a_missing_block_is_refused():
 def test_extra_argument_is_refused(capsys):
     assert supply_split.main(["supply_split.py", "extra"]) == 2
     assert "usage" in capsys.readouterr().err
+
+
+def test_an_include_in_the_top_level_follows_the_copy():
+    # an include is read relative to the file that holds it, so the copy in benches/ must reach cells/
+    text = TOP.replace("* WIRE LOADS", ".include pilwatt_nodeset.sp\n* WIRE LOADS", 1)
+    body = supply_split.subcircuits(supply_split.netlist(text))["pilwatt_open_supplies"]
+    assert ".include ../cells/pilwatt_nodeset.sp" in body

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Type out benches/pilwatt_supplies.sp, the top level with a supply pin of its own for every block."""
 
-import re
+import os
 import sys
 from pathlib import Path
 
@@ -66,7 +66,15 @@ def pin(block):
     return f"vdd_{block}"
 
 
-def split_open(lines):
+def moved_include(line, source_folder, output_folder):
+    """An .include line with its file-relative path rewritten for the output's folder."""
+    keyword, path = line.split(None, 1)
+    path = path.strip().strip("'\"")
+    target = os.path.normpath(os.path.join(source_folder, path))
+    return f"{keyword} {os.path.relpath(target, output_folder)}"
+
+
+def split_open(lines, source_folder=SOURCE.parent, output_folder=OUTPUT.parent):
     """pilwatt_open with the vdd node of each block instance on that block's own pin."""
     header, *body = lines
     ports = header.split()[2:]
@@ -76,6 +84,9 @@ def split_open(lines):
     placed = set()
     for line in body:
         nodes = line.split()
+        if nodes[0].lower() in (".include", ".inc"):
+            out.append(moved_include(line, source_folder, output_folder))
+            continue
         if "vdd" in nodes[1:]:
             name = nodes[0].lower()
             if name not in BLOCKS:
