@@ -2,29 +2,25 @@
 
 * BIAS
 * The ibias diode is five sink fingers, each a string of four L 9 um devices, over the sink
-* resistor times 24/5, so every sink on the line carries 6 uA from the 1.25 uA input; the string
-* of four reads 0.13 % low against two units in series at -40 to 125 C. The fold sinks of the loop amplifiers have no
-* degeneration, so they get their own line, fold_bias, fed from the tail line. The tail and
-* fold_bias branches carry half of the fingers they copy, with W halved and R doubled; bias_p keeps
-* its 0.5 uA, because a narrower PMOS diode lets the amplifier tails fall by 10 %.
+* resistor times 24/5, so every sink on the line carries 6 uA from the 1.25 uA input. The string
+* of four reads 0.13 % low against two in series at -40 to 125 C, and an error of this line moves
+* every sink and tail alike. The fold sinks of the loop amplifiers have no degeneration, so they
+* get their own line, fold_bias, fed from the tail line. The tail and fold_bias branches run at
+* half the current of the fingers they copy, with W halved and R doubled. A bent strip's bends do
+* not scale with its length, so each doubled R is lengthened to twice the resistance of the old
+* strip. bias_p keeps 0.5 uA, because a 1 um PMOS diode lets the amplifier tails fall by 10 %.
 xmrefa ibias ibias ibias_stack1 vss sg13_hv_nmos w=23.35u l=9u ng=5 ; five sink fingers, 1.25 uA
 xmrefb ibias_stack1 ibias ibias_stack2 vss sg13_hv_nmos w=23.35u l=9u ng=5
 xmrefc ibias_stack2 ibias ibias_stack3 vss sg13_hv_nmos w=23.35u l=9u ng=5
 xmrefd ibias_stack3 ibias ibias_source vss sg13_hv_nmos w=23.35u l=9u ng=5
-xrrefa ibias_source ibias_resistor1 vss rppd w=2.333u l=56u b=7 ; 200 kOhm in four
-xrrefb ibias_resistor1 ibias_resistor2 vss rppd w=2.333u l=56u b=7
-xrrefc ibias_resistor2 ibias_resistor3 vss rppd w=2.333u l=56u b=7
-xrrefd ibias_resistor3 vss vss rppd w=2.333u l=56u b=7
+xrref ibias_source vss vss rppd w=2.333u l=231.1u b=7 ; 200 kOhm
 xsra tail_bias ibias ref_stack vss sg13_hv_nmos w=4.67u l=9u ; one sink finger, 0.5 uA; sets only the supply node level
 xsrb ref_stack ibias ref_source vss sg13_hv_nmos w=4.67u l=9u
-xrsra ref_source ref_resistor vss rppd w=1u l=48u b=19 ; 500 kOhm with xrsrb
-xrsrb ref_resistor vss vss rppd w=1u l=48u b=19
+xrsr ref_source vss vss rppd w=1u l=97.2u b=19 ; 500 kOhm
 xtd tail_bias tail_bias tail_bias_source vdd sg13_hv_pmos w=7.39u l=10u ; W trimmed for supply 0.55 V below vdd at tt
-xrtda vdd tail_bias_resistor vss rppd w=1u l=48u b=11 ; 300 kOhm with xrtdb
-xrtdb tail_bias_resistor tail_bias_source vss rppd w=1u l=48u b=11
+xrtd vdd tail_bias_source vss rppd w=1u l=97.16u b=11 ; 300 kOhm
 xtf fold_bias tail_bias fold_bias_source vdd sg13_hv_pmos w=7.39u l=10u ; 0.5 uA for the loop amplifier bias
-xrtfa vdd fold_bias_resistor vss rppd w=1u l=48u b=11
-xrtfb fold_bias_resistor fold_bias_source vss rppd w=1u l=48u b=11
+xrtf vdd fold_bias_source vss rppd w=1u l=97.16u b=11
 xmfa fold_bias fold_bias fold_bias_stack vss sg13_hv_nmos w=3u l=10u ; one fold-sink finger, gm/ID 6.6 (gmid nmos_tt)
 xmfb fold_bias_stack fold_bias vss vss sg13_hv_nmos w=3u l=10u
 xmbpa bias_p fold_bias bias_p_stack vss sg13_hv_nmos w=3u l=10u ; 0.5 uA

@@ -33,22 +33,14 @@ xmd2 pg pg sd2 sd2 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xcw pg vss cparasitic c=30f
 
 * OUTPUT UNITS
-* The BOTA and replica lines take 1.25 uA, a quarter of a diode unit: one of its fingers over
-* four of its strips in series, so the ratio holds exactly.
-xro1a vdd so1r1 vss rppd w=2u l=618u ; 320 kOhm in four
-xro1b so1r1 so1r2 vss rppd w=2u l=618u
-xro1c so1r2 so1r3 vss rppd w=2u l=618u
-xro1d so1r3 so1 vss rppd w=2u l=618u
+* The BOTA and replica lines take 1.25 uA, a quarter of a diode unit: one of its fingers over a
+* strip of its width four times as long. A quarter-width strip would read 1.8 % low in
+* resistance, since the kit widens every strip by a fixed amount.
+xro1 vdd so1 vss rppd w=2u l=2472u ; 320 kOhm
 xmo1 ib_bota_x pg so1 so1 sg13_hv_pmos w=10u l=8u ; quarter of a diode unit, 1.25 uA
-xro2a vdd so2r1 vss rppd w=2u l=618u
-xro2b so2r1 so2r2 vss rppd w=2u l=618u
-xro2c so2r2 so2r3 vss rppd w=2u l=618u
-xro2d so2r3 so2 vss rppd w=2u l=618u
+xro2 vdd so2 vss rppd w=2u l=2472u
 xmo2 ib_bota_y pg so2 so2 sg13_hv_pmos w=10u l=8u
-xro3a vdd so3r1 vss rppd w=2u l=618u
-xro3b so3r1 so3r2 vss rppd w=2u l=618u
-xro3c so3r2 so3r3 vss rppd w=2u l=618u
-xro3d so3r3 so3 vss rppd w=2u l=618u
+xro3 vdd so3 vss rppd w=2u l=2472u
 xmo3 ib_replica pg so3 so3 sg13_hv_pmos w=10u l=8u
 xro4 vdd so4 vss rppd w=1u l=309u
 xmo4 ib_servo pg so4 so4 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
@@ -62,12 +54,12 @@ xro8 vdd so8 vss rppd w=0.5u l=618u ; 321 kOhm, the units' 0.4 V at a quarter of
 xmo8 ib_trim pg so8 so8 sg13_hv_pmos w=5u l=4u ; quarter unit, 1.25 uA
 
 * OTA BIAS
-xrb vdd sb vss rppd w=0.5u l=618u ; 321 kOhm
+xrb vdd sb vss rppd w=2u l=2472u ; 320 kOhm
 xmb nb pg sb sb sg13_hv_pmos w=10u l=8u ; quarter of a diode unit, 1.25 uA
-xmn nb nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 13, L 4 um (gmid nmos_tt)
+xmn nb nb vss vss sg13_hv_nmos w=4u l=4u ; half of the tail device, gm/ID 10, L 4 um (gmid nmos_tt)
 
 * OTA
-xmt tail nb vss vss sg13_hv_nmos w=8u l=4u ; 1.25 uA
+xmt tail nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 10, L 4 um (gmid nmos_tt)
 xmi1 om vref tail vss sg13_hv_nmos w=32u l=8u ng=4 ; 256 um2 for the zero level
 xmi2 drive vr tail vss sg13_hv_nmos w=32u l=8u ng=4
 xml1 om om vdd vdd sg13_hv_pmos w=8u l=4u ; gm/ID 8, L 4 um (gmid pmos_tt)

@@ -6,35 +6,17 @@
 * matching. The pull units work into the R1 input that falls, which sits lowest at ff and 125 C, so
 * 0.3 V of degeneration, 0.17 V of vdsat at 125 C (gmid nmos_ff) and 50 mV stay below 0.575 V.
 * The diode and the bank copy run at 1.25 uA: three of the unit's fingers, two in series, over
-* four of its strips. A pull unit reads 0.06 % low against a unit diode at -40 to 125 C.
+* strips four times as long. A pull unit reads 0.06 % low against a unit diode at -40 to 125 C.
 xnda ibias ibias ndm vss sg13_hv_nmos w=60u l=10u ng=3 ; ibias diode, 1.25 uA
 xndb ndm ibias nds vss sg13_hv_nmos w=60u l=10u ng=3
-xrnd1 nds rnd_1 vss rppd w=2.5u l=192u ; 240 kOhm
-xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=192u
-xrnd3 rnd_2 rnd_3 vss rppd w=2.5u l=192u
-xrnd4 rnd_3 rnd_4 vss rppd w=2.5u l=192u
-xrnd5 rnd_4 rnd_5 vss rppd w=2.5u l=192u
-xrnd6 rnd_5 rnd_6 vss rppd w=2.5u l=192u
-xrnd7 rnd_6 rnd_7 vss rppd w=2.5u l=192u
-xrnd8 rnd_7 rnd_8 vss rppd w=2.5u l=192u
-xrnd9 rnd_8 rnd_9 vss rppd w=2.5u l=192u
-xrnd10 rnd_9 rnd_10 vss rppd w=2.5u l=192u
-xrnd11 rnd_10 rnd_11 vss rppd w=2.5u l=192u
-xrnd12 rnd_11 vss vss rppd w=2.5u l=192u
+xrnd1 nds rnd_1 vss rppd w=2.5u l=768u ; 240 kOhm
+xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=768u
+xrnd3 rnd_2 vss vss rppd w=2.5u l=768u
 xnca bank ibias ncm vss sg13_hv_nmos w=60u l=10u ng=3 ; copy of the diode into the PMOS bank
 xncb ncm ibias ncs vss sg13_hv_nmos w=60u l=10u ng=3
-xrnc1 ncs rnc_1 vss rppd w=2.5u l=192u
-xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=192u
-xrnc3 rnc_2 rnc_3 vss rppd w=2.5u l=192u
-xrnc4 rnc_3 rnc_4 vss rppd w=2.5u l=192u
-xrnc5 rnc_4 rnc_5 vss rppd w=2.5u l=192u
-xrnc6 rnc_5 rnc_6 vss rppd w=2.5u l=192u
-xrnc7 rnc_6 rnc_7 vss rppd w=2.5u l=192u
-xrnc8 rnc_7 rnc_8 vss rppd w=2.5u l=192u
-xrnc9 rnc_8 rnc_9 vss rppd w=2.5u l=192u
-xrnc10 rnc_9 rnc_10 vss rppd w=2.5u l=192u
-xrnc11 rnc_10 rnc_11 vss rppd w=2.5u l=192u
-xrnc12 rnc_11 vss vss rppd w=2.5u l=192u
+xrnc1 ncs rnc_1 vss rppd w=2.5u l=768u
+xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=768u
+xrnc3 rnc_2 vss vss rppd w=2.5u l=768u
 
 * TEST CURRENT SINK
 * two units, I_T = 10 uA out of the R1 input that falls
@@ -50,20 +32,11 @@ xrnt23 rnt2_2 vss vss rppd w=2.5u l=192u
 * PMOS BANK
 * Every PMOS unit is 32/4 um over 160 kOhm at 5 uA (gm/ID 8.5, L 4 um, gmid pmos_tt). The 0.8 V of
 * degeneration carries the matching, so the rppd strips hold the area. The diode runs at
-* 1.25 uA, a quarter of the width over four of the unit's strips in series.
+* 1.25 uA, a quarter of the width over strips four times as long.
 xpd bank bank pds vdd sg13_hv_pmos w=8u l=4u ; bank diode, quarter unit
-xrpd1 vdd rpd_1 vss rppd w=1.5u l=307.5u ; 640 kOhm
-xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=307.5u
-xrpd3 rpd_2 rpd_3 vss rppd w=1.5u l=307.5u
-xrpd4 rpd_3 rpd_4 vss rppd w=1.5u l=307.5u
-xrpd5 rpd_4 rpd_5 vss rppd w=1.5u l=307.5u
-xrpd6 rpd_5 rpd_6 vss rppd w=1.5u l=307.5u
-xrpd7 rpd_6 rpd_7 vss rppd w=1.5u l=307.5u
-xrpd8 rpd_7 rpd_8 vss rppd w=1.5u l=307.5u
-xrpd9 rpd_8 rpd_9 vss rppd w=1.5u l=307.5u
-xrpd10 rpd_9 rpd_10 vss rppd w=1.5u l=307.5u
-xrpd11 rpd_10 rpd_11 vss rppd w=1.5u l=307.5u
-xrpd12 rpd_11 pds vss rppd w=1.5u l=307.5u
+xrpd1 vdd rpd_1 vss rppd w=1.5u l=1230u ; 640 kOhm
+xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=1230u
+xrpd3 rpd_2 pds vss rppd w=1.5u l=1230u
 
 * TEST CURRENT SOURCE
 * two units push I_T = 10 uA into the R1 input that rises
