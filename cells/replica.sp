@@ -5,14 +5,18 @@
 * Every NMOS unit is 120/10 um over 60 kOhm at 5 uA (gm/ID 15, L 10 um, gmid nmos_tt), area for
 * matching. The pull units work into the R1 input that falls, which sits lowest at ff and 125 C, so
 * 0.3 V of degeneration, 0.17 V of vdsat at 125 C (gmid nmos_ff) and 50 mV stay below 0.575 V.
-xnd ibias ibias nds vss sg13_hv_nmos w=120u l=10u ng=6 ; ibias diode
-xrnd1 nds rnd_1 vss rppd w=2.5u l=192u ; 60 kOhm, area for matching
-xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=192u
-xrnd3 rnd_2 vss vss rppd w=2.5u l=192u
-xnc bank ibias ncs vss sg13_hv_nmos w=120u l=10u ng=6 ; copy into the PMOS bank
-xrnc1 ncs rnc_1 vss rppd w=2.5u l=192u
-xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=192u
-xrnc3 rnc_2 vss vss rppd w=2.5u l=192u
+* The diode and the bank copy run at 1.25 uA: three of the unit's fingers, two in series, over
+* strips four times as long. A pull unit reads 0.06 % low against a unit diode at -40 to 125 C.
+xnda ibias ibias ndm vss sg13_hv_nmos w=60u l=10u ng=3 ; ibias diode, 1.25 uA
+xndb ndm ibias nds vss sg13_hv_nmos w=60u l=10u ng=3
+xrnd1 nds rnd_1 vss rppd w=2.5u l=768u ; 240 kOhm
+xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=768u
+xrnd3 rnd_2 vss vss rppd w=2.5u l=768u
+xnca bank ibias ncm vss sg13_hv_nmos w=60u l=10u ng=3 ; copy of the diode into the PMOS bank
+xncb ncm ibias ncs vss sg13_hv_nmos w=60u l=10u ng=3
+xrnc1 ncs rnc_1 vss rppd w=2.5u l=768u
+xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=768u
+xrnc3 rnc_2 vss vss rppd w=2.5u l=768u
 
 * TEST CURRENT SINK
 * two units, I_T = 10 uA out of the R1 input that falls
@@ -27,11 +31,12 @@ xrnt23 rnt2_2 vss vss rppd w=2.5u l=192u
 
 * PMOS BANK
 * Every PMOS unit is 32/4 um over 160 kOhm at 5 uA (gm/ID 8.5, L 4 um, gmid pmos_tt). The 0.8 V of
-* degeneration carries the matching, so the rppd strips hold the area.
-xpd bank bank pds vdd sg13_hv_pmos w=32u l=4u ; bank diode
-xrpd1 vdd rpd_1 vss rppd w=1.5u l=307.5u ; 160 kOhm
-xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=307.5u
-xrpd3 rpd_2 pds vss rppd w=1.5u l=307.5u
+* degeneration carries the matching, so the rppd strips hold the area. The diode runs at
+* 1.25 uA, a quarter of the width over strips four times as long.
+xpd bank bank pds vdd sg13_hv_pmos w=8u l=4u ; bank diode, quarter unit
+xrpd1 vdd rpd_1 vss rppd w=1.5u l=1230u ; 640 kOhm
+xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=1230u
+xrpd3 rpd_2 pds vss rppd w=1.5u l=1230u
 
 * TEST CURRENT SOURCE
 * two units push I_T = 10 uA into the R1 input that rises
@@ -45,13 +50,14 @@ xrpt22 rpt2_1 rpt2_2 vss rppd w=1.5u l=307.5u
 xrpt23 rpt2_2 pts2 vss rppd w=1.5u l=307.5u
 
 * TARGET CURRENT
-* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,
-* centred on the fitted gain at tt
-xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density
-xrps1 vdd rps_1 vss rppd w=1.15u l=295.75u ; 268 kOhm, area for matching
-xrps2 rps_1 rps_2 vss rppd w=1.15u l=295.75u
-xrps3 rps_2 rps_3 vss rppd w=1.15u l=295.75u
-xrps4 rps_3 pss vss rppd w=1.15u l=295.75u
+* I_S into the error node, a bank unit scaled by 0.592 in width and by 1/0.592 in resistance,
+* centred on the fitted gain at tt with the replica line an exact quarter of a reference diode
+* unit; the earlier 0.6 was centred on an output unit that gave 1.5 % more
+xps ps1 bank pss vdd sg13_hv_pmos w=18.95u l=4u ; 2.96 uA at the unit's current density
+xrps1 vdd rps_1 vss rppd w=1.15u l=299.6u ; 271 kOhm, area for matching
+xrps2 rps_1 rps_2 vss rppd w=1.15u l=299.6u
+xrps3 rps_2 rps_3 vss rppd w=1.15u l=299.6u
+xrps4 rps_3 pss vss rppd w=1.15u l=299.6u
 
 * R1 SQUARING PAIR
 * Each side is 3 strings of 6 of the core's 8/8 um units in series,
