@@ -250,6 +250,71 @@ def power_error_pct(time, vout, vx, vy, start, stop, gain=TYPICAL_GAIN,
     return measured, ideal, 100.0 * (measured - ideal) / full_scale
 
 
+# SUPPLY RIPPLE
+
+RIPPLE_SETTLED = (0.05, 0.005)      # halves agree within 5 % of the larger or 0.005 % FS
+
+
+def _span(time, value, start, stop):
+    """Peak-to-peak of a waveform between start and stop, with the end values interpolated."""
+    inside = value[(time > start) & (time < stop)]
+    ends = np.interp([start, stop], time, value)
+    samples = np.concatenate([inside, ends])
+    return float(samples.max() - samples.min())
+
+
+def _last_periods(time, value, period, periods):
+    time, value = np.asarray(time, dtype=float), np.asarray(value, dtype=float)
+    _finite(time, value)
+    if time.shape != value.shape:
+        raise MeasureError("time and value differ in length")
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time axis must not fall")
+    if not period > 0 or periods < 1:
+        raise MeasureError(f"{periods} periods of {period:g} s is no window")
+    stop = time[-1]
+    start = stop - periods * period
+    if start < time[0]:
+        raise MeasureError(f"record of {stop - time[0]:g} s is shorter than {periods} periods of {period:g} s")
+    return time, value, start, stop
+
+
+def ripple_pct(time, value, period, periods, full_scale=FULL_SCALE_V, settled=RIPPLE_SETTLED):
+    """Peak-to-peak of a waveform over its last whole periods, in percent of full scale.
+
+    The window holds an even number of periods. Its two halves must give the same peak-to-peak
+    within the settled tolerance (relative, and absolute in percent of full scale), so a record
+    whose transient has not died out gives no figure.
+    """
+    if periods < 2 or periods % 2:
+        raise MeasureError(f"{periods} periods cannot be split into two whole halves")
+    time, value, start, stop = _last_periods(time, value, period, periods)
+    middle = start + 0.5 * periods * period
+    first, second, whole = _span(time, value, start, middle), _span(time, value, middle, stop), _span(time, value, start, stop)
+    relative, absolute = settled
+    if abs(first - second) > relative * max(first, second) + absolute * full_scale / 100.0:
+        raise MeasureError(f"ripple has not settled: {first:.4g} V then {second:.4g} V peak to peak")
+    return 100.0 * whole / full_scale
+
+
+def check_sine(time, value, period, periods, peak_to_peak, tolerance=0.02):
+    """Refuse a record whose last whole periods do not carry the expected sine.
+
+    The peak-to-peak must lie within tolerance of peak_to_peak, and the waveform must cross its
+    mean upwards once a period.
+    """
+    time, value, start, stop = _last_periods(time, value, period, periods)
+    measured = _span(time, value, start, stop)
+    if abs(measured - peak_to_peak) > tolerance * peak_to_peak:
+        raise MeasureError(f"sine of {measured:.4g} V peak to peak, expected {peak_to_peak:g} V")
+    inside = (time >= start) & (time <= stop)
+    level = window_mean(time, value, start, stop)
+    above = value[inside] > level
+    rising = int(np.count_nonzero(~above[:-1] & above[1:]))
+    if abs(rising - periods) > 1:
+        raise MeasureError(f"{rising} rising crossings in {periods} periods")
+
+
 # OFFSET TRIM
 
 TRIM_CODES = 32

@@ -192,6 +192,28 @@ def power(folder):
     emit("error_pct", error)
 
 
+# supply sine of each record: name, frequency, periods read at the end
+PSRR_RECORDS = (("20k", 20e3, 2), ("1m", 1e6, 4))
+SUPPLY_RIPPLE_V = 0.1
+
+
+def psrr(folder):
+    ripples = []
+    for name, frequency, periods in PSRR_RECORDS:
+        table = measure.read_table(folder / f"psrr_{name}.dat", ["time", "vdd", "vout", "vg", "iref"])
+        time = table["time"]
+        stop = time[-1]
+        start = stop - periods / frequency
+        check_state(1e6 * measure.window_mean(time, table["iref"], start, stop),
+                    measure.window_mean(time, table["vg"], start, stop))
+        measure.check_sine(time, table["vdd"], 1 / frequency, periods, SUPPLY_RIPPLE_V)
+        ripple = measure.ripple_pct(time, table["vout"], 1 / frequency, periods)
+        emit(f"vout_{name}_v", measure.window_mean(time, table["vout"], start, stop))
+        emit(f"ripple_{name}_pct", ripple)
+        ripples.append(ripple)
+    emit("ripple_pct", max(ripples))
+
+
 def trim_sweep(folder):
     table = measure.read_table(folder / "trim_sweep.dat",
                                ["time", "vout", "trim4", "trim3", "trim2", "trim1", "trim0", "vg", "iref"])
@@ -237,6 +259,7 @@ BENCHES = {
     "startup_late": startup_valid,
     "supply": supply,
     "power": power,
+    "psrr": psrr,
     "trim_sweep": trim_sweep,
     "trim_search": trim_search,
 }

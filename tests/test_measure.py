@@ -268,6 +268,69 @@ def test_read_table_refuses_garbled_data(tmp_path, text):
         measure.read_table(path, ["time", "vout"])
 
 
+# SUPPLY RIPPLE
+
+def sine_record(amplitude, frequency=20e3, periods=4, points=200, level=2.3, growth=0.0):
+    time = np.linspace(0.0, periods / frequency, periods * points + 1)
+    envelope = 1.0 + growth * time * frequency
+    return time, level + amplitude * envelope * np.sin(2 * np.pi * frequency * time)
+
+
+def test_ripple_of_a_known_sine():
+    # 4 mV of amplitude is 8 mV peak to peak, 1 % of 0.8 V
+    time, vout = sine_record(0.004)
+    assert measure.ripple_pct(time, vout, 50e-6, 2) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ripple_tells_a_factor_of_two():
+    time, vout = sine_record(0.002)
+    assert measure.ripple_pct(time, vout, 50e-6, 2) == pytest.approx(0.5, rel=1e-3)
+
+
+def test_ripple_reads_only_the_last_periods():
+    time, vout = sine_record(0.004)
+    vout = vout + 0.05 * (time < 90e-6)
+    assert measure.ripple_pct(time, vout, 50e-6, 2) == pytest.approx(1.0, rel=1e-3)
+
+
+def test_ripple_that_has_not_settled_gives_no_figure():
+    time, vout = sine_record(0.004, growth=0.2)
+    with pytest.raises(measure.MeasureError, match="not settled"):
+        measure.ripple_pct(time, vout, 50e-6, 2)
+
+
+def test_ripple_below_the_floor_counts_as_settled():
+    time, vout = sine_record(1e-6, growth=0.5)
+    assert measure.ripple_pct(time, vout, 50e-6, 2) < 0.001
+
+
+@pytest.mark.parametrize("periods", [1, 3, 6])
+def test_ripple_needs_an_even_window_inside_the_record(periods):
+    time, vout = sine_record(0.004, periods=4)
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pct(time, vout, 50e-6, periods)
+
+
+def test_ripple_refuses_nan():
+    time, vout = sine_record(0.004)
+    vout[-3] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.ripple_pct(time, vout, 50e-6, 2)
+
+
+def test_supply_sine_is_accepted():
+    time, vdd = sine_record(0.05, frequency=1e6, periods=6, level=3.3)
+    measure.check_sine(time, vdd, 1e-6, 4, 0.1)
+
+
+@pytest.mark.parametrize("amplitude, frequency", [(0.025, 1e6), (0.1, 1e6), (0.05, 20e3), (0.05, 2e6)])
+def test_supply_sine_of_the_wrong_size_or_frequency_is_refused(amplitude, frequency):
+    time = np.linspace(0.0, 6e-6, 6001)
+    vdd = 3.3 + amplitude * np.sin(2 * np.pi * frequency * time)
+    with pytest.raises(measure.MeasureError):
+        measure.check_sine(time, vdd, 1e-6, 4, 0.1)
+
+
 # OFFSET TRIM
 
 HOLD = 120e-6

@@ -266,3 +266,50 @@ def test_common_mode_refuses_a_missing_point(tmp_path):
     (tmp_path / "common_mode_4.dat").unlink()
     code, figures, _ = run_post("common_mode", tmp_path)
     assert code != 0 and "error_pct" not in figures
+
+
+def psrr_records(folder, ripple_20k, ripple_1m, supply=0.05, iref=10e-6):
+    # a ripple figure in % FS is written as a sine of that peak-to-peak share of 0.8 V
+    for name, frequency, ripple in (("20k", 20e3, ripple_20k), ("1m", 1e6, ripple_1m)):
+        periods = 4 if name == "20k" else 6
+        time = np.linspace(0.0, periods / frequency, 200 * periods + 1)
+        phase = 2 * np.pi * frequency * time
+        vout = 2.3 + 0.5 * ripple / 100 * 0.8 * np.sin(phase + 1.0)
+        vdd = 3.3 + supply * np.sin(phase)
+        write(folder / f"psrr_{name}.dat", ["time", "vdd", "vout", "vg", "iref"],
+              np.column_stack([time, vdd, vout, np.full_like(time, 2.4), np.full_like(time, iref)]))
+
+
+@pytest.mark.parametrize("ripple_20k, ripple_1m", [(0.2, 0.05), (0.05, 0.2)])
+def test_psrr_reports_both_frequencies_and_the_larger(tmp_path, ripple_20k, ripple_1m):
+    psrr_records(tmp_path, ripple_20k, ripple_1m)
+    code, figures, _ = run_post("psrr", tmp_path)
+    assert code == 0
+    assert figures["ripple_20k_pct"][0] == pytest.approx(ripple_20k, rel=2e-3)
+    assert figures["ripple_1m_pct"][0] == pytest.approx(ripple_1m, rel=2e-3)
+    assert figures["ripple_pct"][0] == pytest.approx(0.2, rel=2e-3)
+    assert figures["vout_20k_v"][0] == pytest.approx(2.3, abs=1e-4)
+
+
+def test_psrr_without_a_record_gives_no_figure(tmp_path):
+    psrr_records(tmp_path, 0.2, 0.05)
+    (tmp_path / "psrr_1m.dat").unlink()
+    code, figures, message = run_post("psrr", tmp_path)
+    assert code != 0 and "ripple_pct" not in figures and "psrr_1m.dat" in message
+
+
+@pytest.mark.parametrize("supply, iref", [(0.0, 10e-6), (0.025, 10e-6), (0.05, 0.0)])
+def test_psrr_without_its_supply_sine_or_state_gives_no_figure(tmp_path, supply, iref):
+    psrr_records(tmp_path, 0.2, 0.05, supply=supply, iref=iref)
+    code, figures, _ = run_post("psrr", tmp_path)
+    assert code != 0 and "ripple_pct" not in figures
+
+
+def test_psrr_with_a_garbled_record_gives_no_figure(tmp_path):
+    psrr_records(tmp_path, 0.2, 0.05)
+    path = tmp_path / "psrr_20k.dat"
+    lines = path.read_text().splitlines()
+    lines[40] = lines[40].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, figures, _ = run_post("psrr", tmp_path)
+    assert code != 0 and "ripple_pct" not in figures
