@@ -3,8 +3,8 @@
 The channel sits beside switching regulators, so the bench psrr puts a 100 mV peak-to-peak sine on
 vdd, first at 20 kHz and then at 1 MHz, with both inputs at full-scale DC (vout about 2.31 V), and
 reads the output ripple peak to peak over whole periods after settling. The row supply_rejection
-holds the larger of the two at 0.25 % FS (2 mV), with a stretch row at the goal of 0.1 % FS. An
-own row, supply_rejection_1m, holds the 1 MHz part alone at 0.25 % FS.
+holds the larger of the two at 0.25 % FS (2 mV), with a stretch row at the goal of 0.1 % FS. The
+project's own row supply_rejection_1m holds the 1 MHz part alone at 0.25 % FS.
 
 ## Bench
 - The sine starts at zero phase on the supply's own DC value, so the transient starts from the
@@ -24,8 +24,8 @@ own row, supply_rejection_1m, holds the 1 MHz part alone at 0.25 % FS.
 ## Path
 We split the top level's supply into a pin per block in a scratch AC deck (not committed; the
 channel's cells, extracted core, other blocks on the schematic) and drove 1 V of AC on one pin at
-a time, both inputs at full scale and every loop closed, at tt. Output in mV per volt of supply
-on that pin (the total is the complex sum):
+a time, both inputs at full scale and every loop closed, at tt. The table gives the output in mV
+per volt of supply on that pin, and the total is the complex sum.
 
 | block | 20 kHz, first cut | 1 MHz, first cut | 20 kHz, now | 1 MHz, now |
 |---|---|---|---|---|
@@ -39,22 +39,26 @@ on that pin (the total is the complex sum):
 | trim DAC | 0.02 | 0.00 | 0.02 | 0.00 |
 | total | 155.9 | 45.9 | 180.9 | 1.86 |
 
-The bar is 20 mV per volt. The 1 MHz part came from the buffer and the filter, both through PMOS
-sources whose source or gate nodes lagged the supply (notes outbuf-supply-ripple and
-lpf-source-resistor-ripple). The fixes brought the 1 MHz total to 1.86 mV/V.
+The bar is 20 mV per volt. The 1 MHz part came from the buffer, the filter and the reference's
+bias currents, through PMOS sources whose source or gate nodes lagged the supply (notes
+outbuf-supply-ripple and lpf-source-resistor-ripple). The fixes brought the 1 MHz total to
+1.86 mV/V.
 
 The 20 kHz part enters before the filter, through the servo. A split of the servo's own supply
-connections gave 179.8 mV/V at vout from the source of its output device xp3, 4.2 from the level
-branch, 0.9 from the first-stage load and 0.02 from the bias and start-up devices. Between the
-servo loop's dominant pole and about 1 MHz the Miller capacitor holds the gate of xp3 to vg, so
-xp3 acts as a diode from vdd and vg follows the supply: 0.30 V per volt at 20 kHz and 1.07 V per
-volt at 100 kHz. The squarers' gain follows vg, so at full-scale product vt carries 0.29 V per
-volt at 20 kHz and the filter passes a third of it to vf. A capacitor of 2 or 12 pF from the first-stage
-output n1 to vdd in a scratch copy of the servo did not change it (181 and 184 mV/V). The fix
-belongs in cells/servo.sp, which this work did not change: an output stage whose gate is not
-tied to vg through the compensation (for example a Miller capacitor into a cascode node of the
-first stage), or an NMOS output device with a PMOS load biased as the buffer's now is. The
-servo_pm row must be run again with any such change. The 20 kHz part stands in signoff/pending.
+connections in the same deck gave 179.8 mV/V at vout from the source of its output device xp3,
+4.2 from the level branch, 0.9 from the first-stage load and 0.02 from the bias and start-up
+devices. Between the servo loop's dominant pole and about 1 MHz the Miller capacitor holds the
+gate of xp3 to vg, so xp3 acts as a diode from vdd and vg follows the supply: 0.30 V per volt at
+20 kHz and 1.07 V per volt at 100 kHz. The squarers' gain follows vg, so at full-scale product vt
+carries 0.29 V per volt at 20 kHz, and the filter passes a third of it to vf. A capacitor of 2 or
+12 pF from the first-stage output n1 to vdd in a scratch copy of the servo left it at 181 and
+184 mV/V.
+
+The fix belongs in cells/servo.sp, which this work did not change. Two candidates, neither of
+them run: an output stage whose gate is not tied to vg through the compensation (a Miller
+capacitor into a cascode node of the first stage), or an NMOS output device with a PMOS load
+biased as the buffer's now is. The servo_pm row must be run again with either. The 20 kHz part
+stands in signoff/pending.
 
 ## Results
 `signoff sim signoff/pilwatt.toml psrr --corner tt,slow,fast --samples 0 -j 2`, extracted core,
@@ -66,6 +70,6 @@ other blocks on the schematic, ripple peak to peak in % FS:
 | slow | 1.430 | 0.624 | 1.711 | 0.0241 |
 | fast | 2.733 | 0.545 | 3.081 | 0.0281 |
 
-The 20 kHz part rose by about 15 %, since the filter's old share partly cancelled the servo's.
+The 20 kHz part rose by 13 to 20 %, since the filter's old share partly cancelled the servo's.
 At tt the mean output under ripple (vout_20k_v 2.31165 V, vout_1m_v 2.31157 V) lies within
 0.1 mV of the quiet channel's operating point (2.31159 V in the scratch AC deck).
