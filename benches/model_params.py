@@ -16,7 +16,7 @@ import post
 ROOT = Path(__file__).resolve().parents[1]
 MODEL_OSDI = ROOT / "build" / "model" / "pilwatt.osdi"
 KIT_OSDI = ["psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"]
-OPERATING_POINT = "optran 0 1 1 0.1u 10u 0"
+OPERATING_POINT = "optran 1 1 1 0.5u 3m 0"
 
 # ngspice keeps going after some failures and still exits 0, so its log is read as well
 FAILURE = re.compile(r"\berror\b|aborted|timestep too small|no convergence", re.IGNORECASE)

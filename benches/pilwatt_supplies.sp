@@ -13,7 +13,6 @@ xsrv vdd_servo vss vag servo_out ps1 servo
 xtrim vdd_trim vss ib_trim vt trim4 trim3 trim2 trim1 trim0 trim
 xlpf vdd_filter vss vt ib_filter vf lpf
 xbuf vdd_buffer vss vf ib_buffer vout sense outbuf
-.include ../cells/pilwatt_nodeset.sp
 xwa1 a1 vss cparasitic c=25f
 xwa2 a2 vss cparasitic c=25f
 xwb1 b1 vss cparasitic c=25f

@@ -30,9 +30,9 @@ rload vout 0 1meg
 
 .control
 * OPERATING POINT
-* Newton from the channel's nodeset, then gmin and source stepping; the short pseudo-transient
-* after them gives no usable point and shows as op_method 3 (doc/notes/operating-points.md)
-optran 0 1 1 0.1u 10u 0
+* gmin stepping, then source stepping, then a pseudo-transient with the sources on from its
+* start; op_method names the one that found the point (doc/notes/operating-points.md)
+optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(vxp) v(vxn) v(vyp) v(vyn) v(xdut.vg) v(xdut.x1.xref.vr)

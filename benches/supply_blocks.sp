@@ -43,7 +43,7 @@ cload vout 0 10p
 rload vout 0 1meg
 
 .control
-optran 0 1 1 0.1u 10u 0
+optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames
 save v(sx) vdd#branch vsup_reference#branch vsup_bota_x#branch vsup_bota_y#branch vsup_core#branch vsup_replica#branch vsup_servo#branch vsup_trim#branch vsup_filter#branch vsup_buffer#branch v(xdut.vg) v(xdut.x1.xref.vr)

@@ -41,7 +41,7 @@ set wr_vecnames
 * UNTRIMMED
 * Each operating point uses the method of the other channel benches
 * (doc/notes/operating-points.md). alterparam and reset keep the sample's mismatch.
-optran 0 1 1 0.1u 10u 0
+optran 1 1 1 0.5u 3m 0
 op
 let code = 0
 let iref = v(xdut.x1.xref.vr) / 120k
@@ -55,7 +55,7 @@ alterparam t2=1
 alterparam t1=1
 alterparam t0=1
 reset
-optran 0 1 1 0.1u 10u 0
+optran 1 1 1 0.5u 3m 0
 op
 let code = 15
 let iref = v(xdut.x1.xref.vr) / 120k
@@ -97,7 +97,7 @@ foreach record 3 4
   alterparam t1=$b1
   alterparam t0=$b0
   reset
-  optran 0 1 1 0.1u 10u 0
+  optran 1 1 1 0.5u 3m 0
   op
   let code = $code
   let iref = v(xdut.x1.xref.vr) / 120k

@@ -30,11 +30,6 @@ xtrim vdd vss ib_trim vt trim4 trim3 trim2 trim1 trim0 trim
 xlpf vdd vss vt ib_filter vf lpf
 xbuf vdd vss vf ib_buffer vout sense outbuf
 
-* OPERATING-POINT START
-* hand values of the loop nodes, so that Newton starts in the channel's own state and not in the
-* reference's zero-current state or with the triode devices off
-.include pilwatt_nodeset.sp
-
 * WIRE LOADS
 * core input nodes run about 150 um from each transconductor, bias lines about 300 um
 xwa1 a1 vss cparasitic c=25f

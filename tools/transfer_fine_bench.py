@@ -76,7 +76,7 @@ rload vout 0 1meg
 * OPERATING POINT
 * Newton, then gmin and source stepping. The pseudo-transient behind them is cut to 10 us, far
 * short of the channel's settling time, so it is no fallback.
-optran 0 1 1 0.1u 10u 0
+optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames
 save v(vxp) v(vxn) v(vyp) v(vyn) v(vout) v(xdut.vg) v(xdut.vt) v(xdut.x1.xref.vr)

@@ -66,7 +66,7 @@ rload vout 0 1meg
 .control
 * OPERATING POINT
 * as in the other channel benches (doc/notes/operating-points.md)
-optran 0 1 1 0.1u 10u 0
+optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames
 save v(vout) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(xdut.vg) v(xdut.x1.xref.vr)
