@@ -381,31 +381,27 @@ that covers it.
      - Test or run
    * - Operating points of outbuf_loop and supply, and before them of transfer and bota_loop at
        some corners, were found only by ngspice's pseudo-transient, and a change of the squarer's
-       R_p strips timed out in it at five runs. gmin and source stepping cleared every node to
-       zero volts before they started.
+       R_p strips timed out in it at five runs.
      - major
-     - A hand nodeset of the loop nodes inside the top cell (cells/pilwatt_nodeset.sp), plain
-       Newton first and then gmin and source stepping, and a 10 us pseudo-transient that cannot
-       settle the channel. Every post script prints op_method.
-     - Rows op_* at every corner, supply and temperature point and mismatch sample;
-       ``make crossings``
+     - Open. A hand nodeset of the loop nodes with plain Newton first was tried and withdrawn:
+       gmin stepping from it failed or landed in the servo's railed state at runs that changed
+       with the nodeset's vg. Every post script prints op_method.
+     - op_method in every run; signoff/pending item operating_points;
+       doc/notes/operating-points.md
    * - At slow, X at 1.4 V and Y at 1.0 V of common mode with Vx = +0.5 V and Vy = -0.5 V, reached
        by alter from the preceding points: every stepping method failed, then the transient
        operating point stopped on a too small timestep.
      - major
-     - The same nodeset. The point converges by gmin stepping at -0.628 % FS against
-       1.5 V + 3.2 Vx Vy.
-     - Bench common_mode, row op_common_mode at every corner; ``make crossings``
-   * - With vg held at its tt hand figure (2.14 V), three runs at -40 C and 3.0 V found no
-       operating point: lpf_ac at fast_cold_low, common_mode at ss_passives_bcs and bota_loop at
-       slow with a 1.0 V common mode. Their points sit at 2.45 to 2.70 V.
+     - Found by gmin stepping from the nodeset at -0.628 % FS; kept as a bench.
+     - Bench common_mode at every corner, ``make crossings``
+   * - The servo has a railed solution, vg at vdd, that gmin stepping can reach from a start
+       near its operating point.
      - major
-     - vg is held at 2.42 V, the middle of its hand range over corners. Copies of the failing
-       decks converged from 2.40 V up and failed from 2.35 V down.
-     - ``make crossings``; doc/notes/operating-points.md
-   * - Plain Newton fails at its first iteration on a singular matrix at internal nodes of the
-       kit's device models, on the schematic as on the extracted core.
-     - minor
-     - None in the circuit: gmin stepping from the nodeset converges at every point tried, and
-       op_method reads 1. The extraction's floating rppd-body nets are not the cause.
-     - common_mode at tt with ``--schematic``; rows op_*
+     - None yet; the post scripts refuse the state (I_ref and vg windows). A servo without that
+       solution is the next step.
+     - Post-script state checks in every channel bench
+   * - The E-source tables of the transfer and model_dc walks round off their break points, so
+       the grid corners where both inputs share a sign were applied at 0.475 V.
+     - major
+     - B-source pwl walks; the transfer post refuses a grid short of 0.5 V by more than 1 mV.
+     - tests/test_post.py; rows gain, linearity and model_agreement

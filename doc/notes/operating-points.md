@@ -1,4 +1,4 @@
-# Operating points by Newton from a nodeset
+# Operating points: a nodeset tried and withdrawn
 
 ## What failed
 - In the clean-clone CI run at 8f7b7d1 the sign-off noted that outbuf_loop and supply found
@@ -21,14 +21,14 @@
   singular, so the stepping could stall between them.
 - Nothing told the starting point where the loops should sit.
 
-## Fix
-- cells/pilwatt_nodeset.sp holds a .nodeset of the loop nodes (vg and the servo output, vag, the
+## First fix (withdrawn, see the end)
+- cells/pilwatt_nodeset.sp held a .nodeset of the loop nodes (vg and the servo output, vag, the
   servo's error, level and first-stage nodes, the reference's gate and drive, the five BOTA gate
   lines, vt and vf). Each value is a hand figure at zero input and tt, from the kit's device
   figures in the square law, with its reason beside it. Nodes that follow the supply are written
   as {vdd - x}. No value is taken from a simulation output.
-- The file is included inside pilwatt_open, so every bench that instantiates the channel, open
-  or closed, reads it, and so does an integrator's own deck.
+- The file was included inside pilwatt_open, so every bench that instantiates the channel, open
+  or closed, read it.
 - Every channel deck runs `optran 0 1 1 0.1u 10u 0`: plain Newton first, then gmin stepping and
   source stepping. ngspice holds the nodeset during the first iterations of each method, so the
   stepping starts in the channel's own state as well. The pseudo-transient that ngspice still
@@ -78,3 +78,33 @@ the nodeset then converges. The schematic does the same: common_mode at tt with 
 (the drawn core as its schematic) failed plain Newton on the same kind of nodes and converged by
 gmin stepping at all five points. So the extraction's floating rppd-body nets are not what stops
 plain Newton, and no deck copy with those nets tied was needed.
+
+## What failed at last
+The nodeset did not make the operating points robust once the squarer, bias and buffer changes
+of the margins work were in:
+- transfer at fast and slow with its nine supply and temperature points, on the merged cells at
+  commit 44e216f: two of eighteen runs found no point by any stepping method (fast at -40 C and
+  3.3 V, slow at -40 C and 3.6 V) with vg at 2.42 V; with vg at 2.35 V a different run failed
+  (fast at 27 C and 3.3 V). `.option gminfactor=2` moved the failures again (fast at 27 C and
+  3.6 V, slow at -40 C and 3.0 V). gminfactor=3, spice3 gmin stepping from 1e-2 and from 1e-6,
+  spice3 source stepping in 20 and 50 steps and itl2=500 each mended some of the failing copies
+  and broke others that had passed.
+- On the cells of 3c9799d, bota_loop and mult_ac at tt and common_mode at fast converged by gmin
+  stepping into the servo's railed state, vg at vdd, which the post scripts refuse (a run by hand
+  on branch psrr, doc/notes/outbuf-operating-point.md).
+- A copy of a failing transfer deck with the extraction's floating rppd-body nets tied to vss
+  failed in the same way, and the same run on the schematic converged, so the floating nets are
+  not what separates the two; which runs fail follows netlist details with no DC meaning.
+
+## Present state
+The decks are back to gmin stepping from zero, then source stepping, then the pseudo-transient
+with the sources on from its start (`optran 1 1 1 0.5u 3m 0`), the method that gave every figure
+in the CI runs before this work, and cells/pilwatt_nodeset.sp is gone. Every post script still
+prints op_method, so each run shows the method that found its point, and the sign-off still
+notes the runs that needed the pseudo-transient. No row holds op_method, and the item stays in
+signoff/pending. The common_mode bench stays, without a row.
+
+The channel has at least three DC solutions (reference at zero current, servo with its triode
+devices off, servo railed at vdd), and a start that holds only the loop nodes is not enough to
+select one. The next step is in the circuit: a servo that has no railed solution (a clamp or a
+detector on vg, reviewed first), after which the nodeset can be tried again.
