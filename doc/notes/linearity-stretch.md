@@ -150,4 +150,4 @@ A scratch copy of the tt, -40 C, 3.3 V deck with a .nodeset of vg, vag, the refe
 BOTA gate lines, ps1, ps0, the servo's n1 and level, vt and vf found its point by gmin stepping.
 Its values were read from that run, so it only shows that a start near the working state
 converges. The hand-written nodeset of the channel benches must carry this design's vg (2.38 V at
-tt, 2.61 V at slow, 2.13 V at fast).
+tt, 2.61 V at slow, 2.13 V at fast). That nodeset was later withdrawn (note operating-points).

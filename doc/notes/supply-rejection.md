@@ -9,7 +9,7 @@ project's own row supply_rejection_1m holds the 1 MHz part alone at 0.25 % FS.
 ## Bench
 - The sine starts at zero phase on the supply's own DC value, so the transient starts from the
   quiet channel's operating point without a step. Each of the two transients takes its own
-  operating point (Newton from the nodeset, then gmin and source stepping).
+  operating point (gmin and source stepping, then the pseudo-transient; op_method names which).
 - At 20 kHz the filter's own transient is gone after two periods (18.44 mV peak to peak in the
   third and fourth at tt against 19.23 mV in the second), so the deck runs 200 us and the post
   script reads the last two periods. At 1 MHz it runs 6 us and reads the last four.
