@@ -405,3 +405,53 @@ that covers it.
      - major
      - B-source pwl walks; the transfer post refuses a grid short of 0.5 V by more than 1 mV.
      - tests/test_post.py; rows gain, linearity and model_agreement
+
+Review of the margins changes
+-----------------------------
+
+One reader with no part in the margins work was given the specification and a plan of the four
+changes (the squarer with R_p of 13 kOhm and R_cm of 39 kOhm across each triode device, the
+conveyor's branch devices at 10/2.5 um, the bias cut, and the supply-rejection paths). It worked
+cases by hand and with single-device and replica-pair runs on the kit. It found no blocker.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 34 28
+
+   * - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run
+   * - 100 mV peak to peak on vdd at 20 kHz: vg follows the supply through the servo's PMOS
+       output stage, the squarer gain moves by -1.84 /V of vg at tt (-2.28 /V at ss, 125 C, wcs),
+       and the filter passes 0.24 of it, about 35 mV peak to peak at the output at tt against
+       2 mV. vdd to vg must stay below -27 dB at 20 kHz.
+     - major
+     - Open: an NMOS common-source output stage for the servo, referenced to vss, with the OTA
+       inputs swapped to keep the loop sign, servo_pm and start-up shown again. The bench reads
+       2.31, 1.71 and 3.08 % FS at tt, slow and fast.
+     - Row supply_rejection (pending); doc/notes/supply-rejection.md
+   * - The bias cut cannot be recomputed from the plan: only the bias lines give an old value,
+       and it does not show that a BOTA branch carrying the R_D signal keeps its standing
+       current above full scale at bcs, -40 C.
+     - minor
+     - The supply_blocks bench prints the current of every block pin from a settled transient at
+       each corner; the rows gain and linearity hold the full-scale grid at every corner, and the
+       crossings include bcs at -40 C.
+     - supply_blocks at every corner; rows gain, linearity; ``make crossings``
+   * - The plan's linearity and bandwidth figures predate the bias cut and do not say that they
+       are extracted; halving the BOTA tails moves the BOTA loop poles.
+     - minor
+     - The core was redrawn, passes DRC and LVS and is re-extracted in every run; every channel
+       figure of the README comes from the sign-off run with all changes in place.
+     - signoff/mult_core.toml; rows bandwidth, linearity, bota_pm at every corner
+
+Checked and found to close: vg at most 2.61 V (ss, -40 C) in a replica-pair run, at or below the
+old vg at all seven corners tried; the triode devices stay in triode (53 to 139 mV of drop at
+full scale); the replica error falls monotonically over vg from 1.6 to 3.6 V, so R_cm adds no
+second equilibrium; the servo loop gain falls to 0.71 to 0.82 of its old value, so its margin
+cannot fall; the conveyor devices keep their source-gate voltage; the 9.6 pF on the buffer's bias
+line recovers in about 4 us after the supply ramp; the crossing current at bcs, -40 C is about
+364 uA by hand; rppd over an n-well on vdd has no body dependence of note and breaks no rule of the
+kit's DRC deck that the reader found. The reader did not run the whole channel or the extracted
+core.
