@@ -136,6 +136,31 @@ Records made outside CI (extracted core, or the model where named):
 The datasheet, doc/datasheet.md, gathers these figures with the pin table, the trim procedure
 and the plots in doc/plots.
 
+## Supply current by block
+
+The supply_blocks bench gives every block's current from a settled power-up transient, with the
+inputs at zero and then at full scale, through a bench copy of the top level with one supply pin
+per block (benches/pilwatt_supplies.sp, typed out by tools/supply_split.py). Zero input, 3.3 V and
+27 C, uA, schematic with the extracted core, `signoff sim signoff/pilwatt.toml supply_blocks
+--corner C --samples 0 --at vdd=3.3 --at temp=27` at commit e6cd56c:
+
+| block | tt | fast |
+|---|---|---|
+| reference, with the bias lines it sources | 38.9 | 43.2 |
+| BOTA X | 67.6 | 75.1 |
+| BOTA Y | 67.6 | 75.1 |
+| multiplier core | 63.7 | 71.0 |
+| replica | 38.3 | 42.7 |
+| buffer | 20.5 | 22.8 |
+| servo | 15.6 | 17.4 |
+| filter | 3.6 | 4.0 |
+| trim DAC | 0.2 | 0.2 |
+| total, zero input | 315.9 | 351.4 |
+| total, full-scale input | 324.5 | 361.0 |
+
+These figures follow the bias cut of doc/notes/supply-current-cut.md and are newer than the CI
+run above, which drew 340.5 and 378.9 uA at zero input.
+
 ## Drawn core
 
 The multiplier core (four squarers and the current conveyor) is drawn by layout/mult_core.py
@@ -194,7 +219,8 @@ Verilog-A model (`make model`, build/model/pilwatt.osdi), then builds the core's
 own rule script on it. Other targets: `make layout` builds
 build/gds/mult_core.gds, `make rules` measures LU.b and the wide-metal spacing on it,
 `make gmid` rebuilds the gm/ID tables in tools/gmid/, `make loop-benches` types out the four loop
-benches, `make replica` types out the replica cell, `make crossings` runs the benches at crossings of the corner
+benches, `make replica` types out the replica cell, `make supply-bench` types out the bench copy of the
+top level with a supply pin per block, `make crossings` runs the benches at crossings of the corner
 ranges and records them in doc/crossings.md, `make gain-mismatch-slow` records the transfer
 bench with 30 mismatch samples at slow in doc/gain_mismatch_slow.md, and `make startup-mismatch`
 records the start-up bench with 30 mismatch samples at tt and slow in doc/startup_mismatch.md.
@@ -227,7 +253,7 @@ the first input that is missing or unparsed. The plots now committed come from t
 | cells/ | one block a file, hand-written SPICE |
 | model/ | Verilog-A model of the channel |
 | benches/ | ngspice decks, the post script and the measurement module |
-| tools/ | gm/ID sweep and its tables, loop-bench, replica, crossing and datasheet-plot scripts |
+| tools/ | gm/ID sweep and its tables, loop-bench, replica, supply-split, crossing and datasheet-plot scripts |
 | layout/ | core layout script, its device library script, own rule script, plot |
 | signoff/ | the configuration, the locked limits and the open items |
 | doc/ | design review, crossing runs, design notes, datasheet plots |
