@@ -33,21 +33,19 @@ def dc_points():
     return serpentine(9) + OFF_GRID
 
 
-def pwl_source(name, node, values):
-    # a B-source pwl function, because an E-source table rounds off its break points
-    pairs = [f"{index}, {value!r}" for index, value in enumerate(values)]
-    lines = [f"{name} {node} 0 v = pwl(v(index),"]
+def table_source(name, node, values):
+    pairs = [f"({index}, {value!r})" for index, value in enumerate(values)]
+    lines = [f"{name} {node} 0 table {{v(index)}} ="]
     for start in range(0, len(pairs), 8):
-        lines.append("+ " + ", ".join(pairs[start:start + 8]) + ",")
-    lines[-1] = lines[-1][:-1] + ")"
+        lines.append("+ " + " ".join(pairs[start:start + 8]))
     return "\n".join(lines)
 
 
 def sweep_sources(points):
     return "\n".join([
         "vindex index 0 0",
-        pwl_source("bxs", "sx", [point[0] for point in points]),
-        pwl_source("bys", "sy", [point[1] for point in points]),
+        table_source("exs", "sx", [point[0] for point in points]),
+        table_source("eys", "sy", [point[1] for point in points]),
     ])
 
 

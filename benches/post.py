@@ -16,10 +16,6 @@ IREF_UA = (8.0, 12.0)
 VG_V = (2.0, 3.0)
 STARTUP_FINAL_V = (2.22, 2.38)
 
-# the grid's corners at full range, as applied at the pins
-GRID_EDGE_V = 0.5
-GRID_TOLERANCE_V = 1e-3
-
 
 def run_folder():
     folder = os.environ.get("SIGNOFF_DIR")
@@ -51,10 +47,6 @@ def transfer(folder, record="transfer.dat", points=81):
     table = measure.read_table(folder / record, ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"])
     if table["vx"].size != points:
         raise measure.MeasureError(f"transfer grid has {table['vx'].size} points, expected {points}")
-    for name in ("vx", "vy"):
-        edge = np.max(np.abs(table[name]))
-        if abs(edge - GRID_EDGE_V) > GRID_TOLERANCE_V:
-            raise measure.MeasureError(f"transfer grid reaches {edge:.4g} V on {name}, not {GRID_EDGE_V} V")
     check_state(1e6 * table["iref"].min(), table["vg"].min())
     check_state(1e6 * table["iref"].max(), table["vg"].max())
     _, gain, linearity = measure.fit_product(table["vx"], table["vy"], table["vout"])

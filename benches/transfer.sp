@@ -13,14 +13,12 @@ rbg bandgap vref 1k
 * INPUTS
 * One sweep index walks the 9 x 9 grid row by row, turning at each row end, so every step
 * moves one input by 0.125 V; a jump across the grid loses the operating point at the cold corner.
-* The walk is a B-source pwl function, because an E-source table rounds off its break points and
-* left the first and last points at 0.475 V (doc/notes/bench-table-source.md).
 * Each pin carries half the differential voltage about the common mode, through 2 kOhm.
 vindex index 0 0
-bxs sx 0 v = pwl(v(index), 0, -0.5, 8, 0.5, 9, 0.5, 17, -0.5, 18, -0.5, 26, 0.5, 27, 0.5,
-+ 35, -0.5, 36, -0.5, 44, 0.5, 45, 0.5, 53, -0.5, 54, -0.5, 62, 0.5, 63, 0.5, 71, -0.5, 72, -0.5, 80, 0.5)
-bys sy 0 v = pwl(v(index), 0, -0.5, 8, -0.5, 9, -0.375, 17, -0.375, 18, -0.25, 26, -0.25, 27, -0.125,
-+ 35, -0.125, 36, 0, 44, 0, 45, 0.125, 53, 0.125, 54, 0.25, 62, 0.25, 63, 0.375, 71, 0.375, 72, 0.5, 80, 0.5)
+exs sx 0 table {v(index)} = (0, -0.5) (8, 0.5) (9, 0.5) (17, -0.5) (18, -0.5) (26, 0.5) (27, 0.5)
++ (35, -0.5) (36, -0.5) (44, 0.5) (45, 0.5) (53, -0.5) (54, -0.5) (62, 0.5) (63, 0.5) (71, -0.5) (72, -0.5) (80, 0.5)
+eys sy 0 table {v(index)} = (0, -0.5) (8, -0.5) (9, -0.375) (17, -0.375) (18, -0.25) (26, -0.25) (27, -0.125)
++ (35, -0.125) (36, 0) (44, 0) (45, 0.125) (53, 0.125) (54, 0.25) (62, 0.25) (63, 0.375) (71, 0.375) (72, 0.5) (80, 0.5)
 vcm cm 0 {vcm}
 exp xp cm sx 0 0.5
 exn xn cm sx 0 -0.5
@@ -38,8 +36,8 @@ rload vout 0 1meg
 
 .control
 * OPERATING POINT
-* gmin stepping, then source stepping, then a pseudo-transient with the sources on from its
-* start; op_method names the one that found the point (doc/notes/operating-points.md)
+* gmin stepping, then source stepping, then a pseudo-transient. Its sources are not ramped,
+* because a 1 ms ramp stalled at ff, -40 C (doc/notes/extracted-float-nets.md).
 optran 1 1 1 0.5u 3m 0
 set wr_singlescale
 set wr_vecnames

@@ -1,28 +1,21 @@
 .subckt bota vdd vss inp inn ibias op1 op2 op3 op4 on1 on2 on3 on4 drive_p gate_p drive_n gate_n
 
 * BIAS
-* The ibias diode is five sink fingers, each a string of four L 9 um devices, over the sink
-* resistor times 24/5, so every sink on the line carries 6 uA from the 1.25 uA input. The string
-* of four reads 0.13 % low against two in series at -40 to 125 C, and an error of this line moves
-* every sink and tail alike. The fold sinks of the loop amplifiers have no degeneration, so they
-* get their own line, fold_bias, fed from the tail line. The tail and fold_bias branches run at
-* half the current of the fingers they copy, with W halved and R doubled. A bent strip's bends do
-* not scale with its length, so each doubled R is lengthened to twice the resistance of the old
-* strip. bias_p keeps 0.5 uA, because a 1 um PMOS diode lets the amplifier tails fall by 10 %.
-xmrefa ibias ibias ibias_stack1 vss sg13_hv_nmos w=23.35u l=9u ng=5 ; five sink fingers, 1.25 uA
-xmrefb ibias_stack1 ibias ibias_stack2 vss sg13_hv_nmos w=23.35u l=9u ng=5
-xmrefc ibias_stack2 ibias ibias_stack3 vss sg13_hv_nmos w=23.35u l=9u ng=5
-xmrefd ibias_stack3 ibias ibias_source vss sg13_hv_nmos w=23.35u l=9u ng=5
-xrref ibias_source vss vss rppd w=2.333u l=231.1u b=7 ; 200 kOhm
-xsra tail_bias ibias ref_stack vss sg13_hv_nmos w=4.67u l=9u ; one sink finger, 0.5 uA; sets only the supply node level
-xsrb ref_stack ibias ref_source vss sg13_hv_nmos w=4.67u l=9u
-xrsr ref_source vss vss rppd w=1u l=97.2u b=19 ; 500 kOhm
-xtd tail_bias tail_bias tail_bias_source vdd sg13_hv_pmos w=7.39u l=10u ; W trimmed for supply 0.55 V below vdd at tt
-xrtd vdd tail_bias_source vss rppd w=1u l=97.16u b=11 ; 300 kOhm
-xtf fold_bias tail_bias fold_bias_source vdd sg13_hv_pmos w=7.39u l=10u ; 0.5 uA for the loop amplifier bias
-xrtf vdd fold_bias_source vss rppd w=1u l=97.16u b=11
-xmfa fold_bias fold_bias fold_bias_stack vss sg13_hv_nmos w=3u l=10u ; one fold-sink finger, gm/ID 6.6 (gmid nmos_tt)
-xmfb fold_bias_stack fold_bias vss vss sg13_hv_nmos w=3u l=10u
+* The ibias diode is ten sink fingers over the sink resistor times 12/10, so every sink on the
+* line carries 6 uA. The fold sinks of the loop amplifiers have no degeneration, so they get
+* their own line, fold_bias, fed from the tail line.
+xmrefa ibias ibias ibias_stack vss sg13_hv_nmos w=46.7u l=9u ng=10 ; ten sink fingers, 5 uA
+xmrefb ibias_stack ibias ibias_source vss sg13_hv_nmos w=46.7u l=9u ng=10
+xrref ibias_source vss vss rppd w=2.333u l=56u b=7 ; 50 kOhm, sink resistor times 12/10
+xsra tail_bias ibias ref_stack vss sg13_hv_nmos w=9.34u l=9u ng=2 ; two sink fingers, 1 uA; sets only the supply node level
+xsrb ref_stack ibias ref_source vss sg13_hv_nmos w=9.34u l=9u ng=2
+xrsr ref_source vss vss rppd w=1u l=48u b=19 ; 250 kOhm
+xtd tail_bias tail_bias tail_bias_source vdd sg13_hv_pmos w=14.78u l=10u ; W trimmed for supply 0.55 V below vdd at tt
+xrtd vdd tail_bias_source vss rppd w=1u l=48u b=11 ; 150 kOhm
+xtf fold_bias tail_bias fold_bias_source vdd sg13_hv_pmos w=14.78u l=10u ; 1 uA for the loop amplifier bias
+xrtf vdd fold_bias_source vss rppd w=1u l=48u b=11
+xmfa fold_bias fold_bias fold_bias_stack vss sg13_hv_nmos w=6u l=10u ng=2 ; two fold-sink fingers, gm/ID 6.6 (gmid nmos_tt)
+xmfb fold_bias_stack fold_bias vss vss sg13_hv_nmos w=6u l=10u ng=2
 xmbpa bias_p fold_bias bias_p_stack vss sg13_hv_nmos w=3u l=10u ; 0.5 uA
 xmbpb bias_p_stack fold_bias vss vss sg13_hv_nmos w=3u l=10u
 xmpd bias_p bias_p vdd vdd sg13_hv_pmos w=2u l=4u ; gm/ID 7, L 4 um (gmid pmos_tt)
@@ -50,15 +43,14 @@ xcm plate vss cap_cmim w=44.72u l=44.72u ; 3 pF
 * LOOP AMPLIFIER P
 * Folded cascode, output on the pin side, so drive_p rises when end_p rises above inp.
 * The top mirror is kept small because its pole sits just above the loop crossover,
-* so some offset is traded here for margin. Each cascode carries 0.5 uA beside the 1 uA of its
-* input device, which lowers the fold and mirror poles and costs about 3 deg at slow.
+* so some offset is traded here for margin.
 xmtp tail_p bias_p vdd vdd sg13_hv_pmos w=8u l=4u ng=4 ; 2 uA
 xmip fold_pi inp tail_p vdd sg13_hv_pmos w=20u l=1u ng=4 ; gm/ID 20, L 1 um (gmid pmos_tt)
 xmfp fold_pf end_p tail_p vdd sg13_hv_pmos w=20u l=1u ng=4
-xmsipa fold_pi fold_bias fold_pi_stack vss sg13_hv_nmos w=9u l=10u ng=3 ; 1.5 uA, three fold-sink fingers
-xmsipb fold_pi_stack fold_bias vss vss sg13_hv_nmos w=9u l=10u ng=3
-xmsfpa fold_pf fold_bias fold_pf_stack vss sg13_hv_nmos w=9u l=10u ng=3
-xmsfpb fold_pf_stack fold_bias vss vss sg13_hv_nmos w=9u l=10u ng=3
+xmsipa fold_pi fold_bias fold_pi_stack vss sg13_hv_nmos w=12u l=10u ng=4 ; 2 uA
+xmsipb fold_pi_stack fold_bias vss vss sg13_hv_nmos w=12u l=10u ng=4
+xmsfpa fold_pf fold_bias fold_pf_stack vss sg13_hv_nmos w=12u l=10u ng=4
+xmsfpb fold_pf_stack fold_bias vss vss sg13_hv_nmos w=12u l=10u ng=4
 xmcip drive_p cascode_n fold_pi vss sg13_hv_nmos w=1.5u l=1u ; gm/ID 15, L 1 um (gmid nmos_tt)
 xmcfp mirror_p cascode_n fold_pf vss sg13_hv_nmos w=1.5u l=1u
 xmlip drive_p mirror_p vdd vdd sg13_hv_pmos w=1u l=1u ; gm/ID 7.5, L 1 um (gmid pmos_tt)
@@ -68,10 +60,10 @@ xmlfp mirror_p mirror_p vdd vdd sg13_hv_pmos w=1u l=1u
 xmtn tail_n bias_p vdd vdd sg13_hv_pmos w=8u l=4u ng=4
 xmin fold_ni inn tail_n vdd sg13_hv_pmos w=20u l=1u ng=4
 xmfn fold_nf end_n tail_n vdd sg13_hv_pmos w=20u l=1u ng=4
-xmsina fold_ni fold_bias fold_ni_stack vss sg13_hv_nmos w=9u l=10u ng=3
-xmsinb fold_ni_stack fold_bias vss vss sg13_hv_nmos w=9u l=10u ng=3
-xmsfna fold_nf fold_bias fold_nf_stack vss sg13_hv_nmos w=9u l=10u ng=3
-xmsfnb fold_nf_stack fold_bias vss vss sg13_hv_nmos w=9u l=10u ng=3
+xmsina fold_ni fold_bias fold_ni_stack vss sg13_hv_nmos w=12u l=10u ng=4
+xmsinb fold_ni_stack fold_bias vss vss sg13_hv_nmos w=12u l=10u ng=4
+xmsfna fold_nf fold_bias fold_nf_stack vss sg13_hv_nmos w=12u l=10u ng=4
+xmsfnb fold_nf_stack fold_bias vss vss sg13_hv_nmos w=12u l=10u ng=4
 xmcin drive_n cascode_n fold_ni vss sg13_hv_nmos w=1.5u l=1u
 xmcfn mirror_n cascode_n fold_nf vss sg13_hv_nmos w=1.5u l=1u
 xmlin drive_n mirror_n vdd vdd sg13_hv_pmos w=1u l=1u

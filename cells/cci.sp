@@ -138,14 +138,14 @@ xr2_3 s2_2 s2_3 vss rppd w=2u l=38.5u
 xr2_4 s2_3 s2_4 vss rppd w=2u l=38.5u
 xr2_5 s2_4 s2_5 vss rppd w=2u l=38.5u
 xr2_6 s2_5 s2 vss rppd w=2u l=38.5u
-xm2 dn2 dn2 s2 vdd sg13_hv_pmos w=10u l=2.5u ; gm/ID 6.6 at 4.4 uA, L 2.5 um (operating point at tt); 25 um2 against the dn2 pole
+xm2 dn2 dn2 s2 vdd sg13_hv_pmos w=12u l=3u ; gm/ID 6.6 at 4.4 uA, L 3 um (operating point at tt); 36 um2 against the dn2 pole
 xr2c_1 vdd s2c_1 vss rppd w=2u l=38.5u
 xr2c_2 s2c_1 s2c_2 vss rppd w=2u l=38.5u
 xr2c_3 s2c_2 s2c_3 vss rppd w=2u l=38.5u
 xr2c_4 s2c_3 s2c_4 vss rppd w=2u l=38.5u
 xr2c_5 s2c_4 s2c_5 vss rppd w=2u l=38.5u
 xr2c_6 s2c_5 s2c vss rppd w=2u l=38.5u
-xm2c dn1 dn2 s2c vdd sg13_hv_pmos w=10u l=2.5u
+xm2c dn1 dn2 s2c vdd sg13_hv_pmos w=12u l=3u
 
 * ZERO-LEVEL SINK
 * I_Z = 15 uA from the reference output, not from vag: vag moves with the squarers' common mode,
@@ -247,7 +247,7 @@ xr1a_5 s1a_4 s1a_5 vss rppd w=2u l=38.5u
 xr1a_6 s1a_5 s1a_6 vss rppd w=2u l=38.5u
 xr1a_7 s1a_6 s1a_7 vss rppd w=2u l=38.5u
 xr1a_8 s1a_7 s1a vss rppd w=2u l=38.5u
-xm1a dn1 dn1 s1a vdd sg13_hv_pmos w=10u l=2.5u ; gm/ID 5.2 at 7.5 uA, L 2.5 um (operating point at tt); 25 um2 against the dn1 pole
+xm1a dn1 dn1 s1a vdd sg13_hv_pmos w=12u l=3u ; gm/ID 5.2 at 7.5 uA, L 3 um (operating point at tt); 36 um2 against the dn1 pole
 xr1b_1 vdd s1b_1 vss rppd w=2u l=38.5u
 xr1b_2 s1b_1 s1b_2 vss rppd w=2u l=38.5u
 xr1b_3 s1b_2 s1b_3 vss rppd w=2u l=38.5u
@@ -256,7 +256,7 @@ xr1b_5 s1b_4 s1b_5 vss rppd w=2u l=38.5u
 xr1b_6 s1b_5 s1b_6 vss rppd w=2u l=38.5u
 xr1b_7 s1b_6 s1b_7 vss rppd w=2u l=38.5u
 xr1b_8 s1b_7 s1b vss rppd w=2u l=38.5u
-xm1b dn1 dn1 s1b vdd sg13_hv_pmos w=10u l=2.5u
+xm1b dn1 dn1 s1b vdd sg13_hv_pmos w=12u l=3u
 xr3_1 vdd s3_1 vss rppd w=2u l=38.5u
 xr3_2 s3_1 s3_2 vss rppd w=2u l=38.5u
 xr3_3 s3_2 s3_3 vss rppd w=2u l=38.5u
@@ -265,6 +265,6 @@ xr3_5 s3_4 s3_5 vss rppd w=2u l=38.5u
 xr3_6 s3_5 s3_6 vss rppd w=2u l=38.5u
 xr3_7 s3_6 s3_7 vss rppd w=2u l=38.5u
 xr3_8 s3_7 s3 vss rppd w=2u l=38.5u
-xm3 out dn1 s3 vdd sg13_hv_pmos w=10u l=2.5u
+xm3 out dn1 s3 vdd sg13_hv_pmos w=12u l=3u
 
 .ends cci

@@ -33,15 +33,12 @@ xmd2 pg pg sd2 sd2 sg13_hv_pmos w=40u l=8u ng=4 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xcw pg vss cparasitic c=30f
 
 * OUTPUT UNITS
-* The BOTA and replica lines take 1.25 uA, a quarter of a diode unit: one of its fingers over a
-* strip of its width four times as long. A quarter-width strip would read 1.8 % low in
-* resistance, since the kit widens every strip by a fixed amount.
-xro1 vdd so1 vss rppd w=2u l=2472u ; 320 kOhm
-xmo1 ib_bota_x pg so1 so1 sg13_hv_pmos w=10u l=8u ; quarter of a diode unit, 1.25 uA
-xro2 vdd so2 vss rppd w=2u l=2472u
-xmo2 ib_bota_y pg so2 so2 sg13_hv_pmos w=10u l=8u
-xro3 vdd so3 vss rppd w=2u l=2472u
-xmo3 ib_replica pg so3 so3 sg13_hv_pmos w=10u l=8u
+xro1 vdd so1 vss rppd w=1u l=309u
+xmo1 ib_bota_x pg so1 so1 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xro2 vdd so2 vss rppd w=1u l=309u
+xmo2 ib_bota_y pg so2 so2 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
+xro3 vdd so3 vss rppd w=1u l=309u
+xmo3 ib_replica pg so3 so3 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xro4 vdd so4 vss rppd w=1u l=309u
 xmo4 ib_servo pg so4 so4 sg13_hv_pmos w=20u l=4u ng=2 ; gm/ID 7, L 4 um (gmid pmos_tt)
 xro5 vdd so5 vss rppd w=1u l=309u
@@ -54,9 +51,9 @@ xro8 vdd so8 vss rppd w=0.5u l=618u ; 321 kOhm, the units' 0.4 V at a quarter of
 xmo8 ib_trim pg so8 so8 sg13_hv_pmos w=5u l=4u ; quarter unit, 1.25 uA
 
 * OTA BIAS
-xrb vdd sb vss rppd w=2u l=2472u ; 320 kOhm
-xmb nb pg sb sb sg13_hv_pmos w=10u l=8u ; quarter of a diode unit, 1.25 uA
-xmn nb nb vss vss sg13_hv_nmos w=4u l=4u ; half of the tail device, gm/ID 10, L 4 um (gmid nmos_tt)
+xrb vdd sb vss rppd w=1u l=618u
+xmb nb pg sb sb sg13_hv_pmos w=10u l=4u ; half unit, 2.5 uA
+xmn nb nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 10, L 4 um (gmid nmos_tt)
 
 * OTA
 xmt tail nb vss vss sg13_hv_nmos w=8u l=4u ; gm/ID 10, L 4 um (gmid nmos_tt)

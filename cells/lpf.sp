@@ -1,11 +1,8 @@
 .subckt lpf_ota vdd vss inp inn out gp
 
 * SOURCE CURRENTS
-* The source resistors sit over an n-well tied to vdd (body terminal on vdd). Over the substrate,
-* the 0.42 pF that the model puts at each end of a strip made a5 and a6 lag the supply, and the
-* common-mode current that this put on the pair passed the slow mirror as output current.
-xr5 vdd a5 vdd rppd w=1u l=600u b=9 ; 1.55 MOhm, 0.39 V for matching
-xr6 vdd a6 vdd rppd w=1u l=600u b=9
+xr5 vdd a5 vss rppd w=1u l=600u b=9 ; 1.55 MOhm, 0.39 V for matching
+xr6 vdd a6 vss rppd w=1u l=600u b=9
 xm5 s1 gp a5 vdd sg13_hv_pmos w=20u l=8u ng=2 ; 0.25 uA, gm/ID 16, L 8 um (gmid pmos_tt)
 xm6 s2 gp a6 vdd sg13_hv_pmos w=20u l=8u ng=2
 
@@ -61,21 +58,21 @@ xrn1m n1r12 n1r13 vss rppd w=1u l=38.65u
 xrn1n n1r13 n1r14 vss rppd w=1u l=38.65u
 xrn1o n1r14 n1r15 vss rppd w=1u l=38.65u
 xrn1p n1r15 vss vss rppd w=1u l=38.65u
-xrbp gp gpc vdd rppd w=1u l=466u ; 120 kOhm
+xrbp gp gpc vss rppd w=1u l=466u ; 120 kOhm
 xmpc0 gp gpc p0c vdd sg13_hv_pmos w=20u l=2u ng=2 ; gm/ID 12, L 2 um (gmid pmos_tt)
 xmp0 p0c gp p0r vdd sg13_hv_pmos w=40u l=8u ng=4 ; 2.5 uA, gm/ID 9, L 8 um (gmid pmos_tt)
-xrp0a vdd p0r1 vdd rppd w=1u l=38.65u ; twelve units, 0.3 V, over the n-well on vdd as xr5
-xrp0b p0r1 p0r2 vdd rppd w=1u l=38.65u
-xrp0c p0r2 p0r3 vdd rppd w=1u l=38.65u
-xrp0d p0r3 p0r4 vdd rppd w=1u l=38.65u
-xrp0e p0r4 p0r5 vdd rppd w=1u l=38.65u
-xrp0f p0r5 p0r6 vdd rppd w=1u l=38.65u
-xrp0g p0r6 p0r7 vdd rppd w=1u l=38.65u
-xrp0h p0r7 p0r8 vdd rppd w=1u l=38.65u
-xrp0i p0r8 p0r9 vdd rppd w=1u l=38.65u
-xrp0j p0r9 p0r10 vdd rppd w=1u l=38.65u
-xrp0k p0r10 p0r11 vdd rppd w=1u l=38.65u
-xrp0l p0r11 p0r vdd rppd w=1u l=38.65u
+xrp0a vdd p0r1 vss rppd w=1u l=38.65u ; twelve units, 0.3 V
+xrp0b p0r1 p0r2 vss rppd w=1u l=38.65u
+xrp0c p0r2 p0r3 vss rppd w=1u l=38.65u
+xrp0d p0r3 p0r4 vss rppd w=1u l=38.65u
+xrp0e p0r4 p0r5 vss rppd w=1u l=38.65u
+xrp0f p0r5 p0r6 vss rppd w=1u l=38.65u
+xrp0g p0r6 p0r7 vss rppd w=1u l=38.65u
+xrp0h p0r7 p0r8 vss rppd w=1u l=38.65u
+xrp0i p0r8 p0r9 vss rppd w=1u l=38.65u
+xrp0j p0r9 p0r10 vss rppd w=1u l=38.65u
+xrp0k p0r10 p0r11 vss rppd w=1u l=38.65u
+xrp0l p0r11 p0r vss rppd w=1u l=38.65u
 
 * TRANSRESISTANCE AND PRE-POLE
 xrta vt vtr1 vss rppd w=2u l=77.3u ; fourteen units, 140 kOhm

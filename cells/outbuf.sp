@@ -1,9 +1,7 @@
 .subckt outbuf_amp vdd vss inp inn out pbias
 
 * TAIL
-* Every resistor from vdd sits over an n-well tied to vdd (body terminal on vdd), so its strip
-* capacitance follows the supply and the PMOS source nodes do not lag it.
-xrt vdd st vdd rppd w=1u l=582.6u
+xrt vdd st vss rppd w=1u l=582.6u
 xmt tail pbias st st sg13_hv_pmos w=5.4u l=2u ; gm/ID 8, L 2 um (gmid pmos_tt), 2 uA
 
 * INPUT PAIR
@@ -25,7 +23,7 @@ xml2b l2b o1m l2a vss sg13_hv_nmos w=8u l=10u
 xml2d l2a o1m vss vss sg13_hv_nmos w=8u l=10u
 
 * OUTPUT STAGE
-xrp vdd sp vdd rppd w=1u l=96.9u
+xrp vdd sp vss rppd w=1u l=96.9u
 xmp out pbias sp sp sg13_hv_pmos w=32u l=2u ng=4 ; gm/ID 8, L 2 um (gmid pmos_tt), 12 uA
 xmo out o1 vss vss sg13_hv_nmos w=30u l=2u ng=3 ; gm/ID 14, L 2 um (gmid nmos_tt)
 
@@ -52,20 +50,15 @@ xrnc2 nc1 nc2 vss rppd w=2u l=206.1u
 xrnc3 nc2 nc3 vss rppd w=2u l=206.1u
 xrnc4 nc3 nc4 vss rppd w=2u l=206.1u
 xrnc5 nc4 vss vss rppd w=2u l=206.1u
-xrpd vdd spd vdd rppd w=2u l=773.7u
+xrpd vdd spd vss rppd w=2u l=773.7u
 xmpd pdm pbias spd spd sg13_hv_pmos w=40u l=10u ng=4 ; gm/ID 7.6, L 10 um (gmid pmos_tt)
 xmpdc pbias pbias pdm pdm sg13_hv_pmos w=40u l=1u ng=4 ; gm/ID 17, L 1 um (gmid pmos_tt)
-* The gate line carries about 0.1 pF to vss (wire and drains), so above 100 kHz it lagged the
-* supply and every PMOS copy passed the ripple on. The capacitor holds it to vdd there. Its plus
-* terminal, behind the model's 55 mOhm, goes on vdd, which leaves the DC matrix as it was
-* (doc/notes/outbuf-operating-point.md); drawn, its bottom plate needs an n-well on vdd below it.
-xcpb vdd pbias cap_cmim w=80u l=80u ; 9.6 pF
 xcwb pbias vss cparasitic c=30f
 
 * LEVEL SHIFT CURRENT
 * The short top device copies the diode's self-cascode, so both long devices see the same drain
 * voltage whatever the level of inn.
-xrpc vdd spc vdd rppd w=2u l=773.7u
+xrpc vdd spc vss rppd w=2u l=773.7u
 xmpc pcm pbias spc spc sg13_hv_pmos w=40u l=10u ng=4 ; gm/ID 7.6, L 10 um (gmid pmos_tt)
 xmpcc inn pbias pcm pcm sg13_hv_pmos w=40u l=1u ng=4 ; gm/ID 17, L 1 um (gmid pmos_tt)
 

@@ -5,18 +5,14 @@
 * Every NMOS unit is 120/10 um over 60 kOhm at 5 uA (gm/ID 15, L 10 um, gmid nmos_tt), area for
 * matching. The pull units work into the R1 input that falls, which sits lowest at ff and 125 C, so
 * 0.3 V of degeneration, 0.17 V of vdsat at 125 C (gmid nmos_ff) and 50 mV stay below 0.575 V.
-* The diode and the bank copy run at 1.25 uA: three of the unit's fingers, two in series, over
-* strips four times as long. A pull unit reads 0.06 % low against a unit diode at -40 to 125 C.
-xnda ibias ibias ndm vss sg13_hv_nmos w=60u l=10u ng=3 ; ibias diode, 1.25 uA
-xndb ndm ibias nds vss sg13_hv_nmos w=60u l=10u ng=3
-xrnd1 nds rnd_1 vss rppd w=2.5u l=768u ; 240 kOhm
-xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=768u
-xrnd3 rnd_2 vss vss rppd w=2.5u l=768u
-xnca bank ibias ncm vss sg13_hv_nmos w=60u l=10u ng=3 ; copy of the diode into the PMOS bank
-xncb ncm ibias ncs vss sg13_hv_nmos w=60u l=10u ng=3
-xrnc1 ncs rnc_1 vss rppd w=2.5u l=768u
-xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=768u
-xrnc3 rnc_2 vss vss rppd w=2.5u l=768u
+xnd ibias ibias nds vss sg13_hv_nmos w=120u l=10u ng=6 ; ibias diode
+xrnd1 nds rnd_1 vss rppd w=2.5u l=192u ; 60 kOhm, area for matching
+xrnd2 rnd_1 rnd_2 vss rppd w=2.5u l=192u
+xrnd3 rnd_2 vss vss rppd w=2.5u l=192u
+xnc bank ibias ncs vss sg13_hv_nmos w=120u l=10u ng=6 ; copy into the PMOS bank
+xrnc1 ncs rnc_1 vss rppd w=2.5u l=192u
+xrnc2 rnc_1 rnc_2 vss rppd w=2.5u l=192u
+xrnc3 rnc_2 vss vss rppd w=2.5u l=192u
 
 * TEST CURRENT SINK
 * two units, I_T = 10 uA out of the R1 input that falls
@@ -31,12 +27,11 @@ xrnt23 rnt2_2 vss vss rppd w=2.5u l=192u
 
 * PMOS BANK
 * Every PMOS unit is 32/4 um over 160 kOhm at 5 uA (gm/ID 8.5, L 4 um, gmid pmos_tt). The 0.8 V of
-* degeneration carries the matching, so the rppd strips hold the area. The diode runs at
-* 1.25 uA, a quarter of the width over strips four times as long.
-xpd bank bank pds vdd sg13_hv_pmos w=8u l=4u ; bank diode, quarter unit
-xrpd1 vdd rpd_1 vss rppd w=1.5u l=1230u ; 640 kOhm
-xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=1230u
-xrpd3 rpd_2 pds vss rppd w=1.5u l=1230u
+* degeneration carries the matching, so the rppd strips hold the area.
+xpd bank bank pds vdd sg13_hv_pmos w=32u l=4u ; bank diode
+xrpd1 vdd rpd_1 vss rppd w=1.5u l=307.5u ; 160 kOhm
+xrpd2 rpd_1 rpd_2 vss rppd w=1.5u l=307.5u
+xrpd3 rpd_2 pds vss rppd w=1.5u l=307.5u
 
 * TEST CURRENT SOURCE
 * two units push I_T = 10 uA into the R1 input that rises
@@ -50,14 +45,13 @@ xrpt22 rpt2_1 rpt2_2 vss rppd w=1.5u l=307.5u
 xrpt23 rpt2_2 pts2 vss rppd w=1.5u l=307.5u
 
 * TARGET CURRENT
-* I_S into the error node, a bank unit scaled by 0.592 in width and by 1/0.592 in resistance,
-* centred on the fitted gain at tt with the replica line an exact quarter of a reference diode
-* unit; the earlier 0.6 was centred on an output unit that gave 1.5 % more
-xps ps1 bank pss vdd sg13_hv_pmos w=18.95u l=4u ; 2.96 uA at the unit's current density
-xrps1 vdd rps_1 vss rppd w=1.15u l=299.6u ; 271 kOhm, area for matching
-xrps2 rps_1 rps_2 vss rppd w=1.15u l=299.6u
-xrps3 rps_2 rps_3 vss rppd w=1.15u l=299.6u
-xrps4 rps_3 pss vss rppd w=1.15u l=299.6u
+* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,
+* centred on the fitted gain at tt
+xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density
+xrps1 vdd rps_1 vss rppd w=1.15u l=295.75u ; 268 kOhm, area for matching
+xrps2 rps_1 rps_2 vss rppd w=1.15u l=295.75u
+xrps3 rps_2 rps_3 vss rppd w=1.15u l=295.75u
+xrps4 rps_3 pss vss rppd w=1.15u l=295.75u
 
 * R1 SQUARING PAIR
 * Each side is 3 strings of 6 of the core's 8/8 um units in series,
@@ -100,44 +94,44 @@ xm2c5 m2c_4 test2 m2c_5 vss sg13_hv_nmos w=8u l=8u
 xm2c6 m2c_5 test2 vss vss sg13_hv_nmos w=8u l=8u
 
 * R1 INPUT RESISTORS
-* 3 strings of 6 of the core's 1/25 um strips, at its square count and 9 times
+* 3 strings of 6 of the core's 1/23 um strips, at its square count and 9 times
 * its area, so the heads and their share of R are the core's
-xrp1a1 test1 rp1a_1 vss rppd w=1u l=25u ; 50 squares as the core's arm
-xrp1a2 rp1a_1 rp1a_2 vss rppd w=1u l=25u
-xrp1a3 rp1a_2 rp1a_3 vss rppd w=1u l=25u
-xrp1a4 rp1a_3 rp1a_4 vss rppd w=1u l=25u
-xrp1a5 rp1a_4 rp1a_5 vss rppd w=1u l=25u
-xrp1a6 rp1a_5 t1 vss rppd w=1u l=25u
-xrp1b1 test1 rp1b_1 vss rppd w=1u l=25u
-xrp1b2 rp1b_1 rp1b_2 vss rppd w=1u l=25u
-xrp1b3 rp1b_2 rp1b_3 vss rppd w=1u l=25u
-xrp1b4 rp1b_3 rp1b_4 vss rppd w=1u l=25u
-xrp1b5 rp1b_4 rp1b_5 vss rppd w=1u l=25u
-xrp1b6 rp1b_5 t1 vss rppd w=1u l=25u
-xrp1c1 test1 rp1c_1 vss rppd w=1u l=25u
-xrp1c2 rp1c_1 rp1c_2 vss rppd w=1u l=25u
-xrp1c3 rp1c_2 rp1c_3 vss rppd w=1u l=25u
-xrp1c4 rp1c_3 rp1c_4 vss rppd w=1u l=25u
-xrp1c5 rp1c_4 rp1c_5 vss rppd w=1u l=25u
-xrp1c6 rp1c_5 t1 vss rppd w=1u l=25u
-xrp2a1 test2 rp2a_1 vss rppd w=1u l=25u ; 50 squares as the core's arm
-xrp2a2 rp2a_1 rp2a_2 vss rppd w=1u l=25u
-xrp2a3 rp2a_2 rp2a_3 vss rppd w=1u l=25u
-xrp2a4 rp2a_3 rp2a_4 vss rppd w=1u l=25u
-xrp2a5 rp2a_4 rp2a_5 vss rppd w=1u l=25u
-xrp2a6 rp2a_5 t2 vss rppd w=1u l=25u
-xrp2b1 test2 rp2b_1 vss rppd w=1u l=25u
-xrp2b2 rp2b_1 rp2b_2 vss rppd w=1u l=25u
-xrp2b3 rp2b_2 rp2b_3 vss rppd w=1u l=25u
-xrp2b4 rp2b_3 rp2b_4 vss rppd w=1u l=25u
-xrp2b5 rp2b_4 rp2b_5 vss rppd w=1u l=25u
-xrp2b6 rp2b_5 t2 vss rppd w=1u l=25u
-xrp2c1 test2 rp2c_1 vss rppd w=1u l=25u
-xrp2c2 rp2c_1 rp2c_2 vss rppd w=1u l=25u
-xrp2c3 rp2c_2 rp2c_3 vss rppd w=1u l=25u
-xrp2c4 rp2c_3 rp2c_4 vss rppd w=1u l=25u
-xrp2c5 rp2c_4 rp2c_5 vss rppd w=1u l=25u
-xrp2c6 rp2c_5 t2 vss rppd w=1u l=25u
+xrp1a1 test1 rp1a_1 vss rppd w=1u l=23u ; 46 squares as the core's arm
+xrp1a2 rp1a_1 rp1a_2 vss rppd w=1u l=23u
+xrp1a3 rp1a_2 rp1a_3 vss rppd w=1u l=23u
+xrp1a4 rp1a_3 rp1a_4 vss rppd w=1u l=23u
+xrp1a5 rp1a_4 rp1a_5 vss rppd w=1u l=23u
+xrp1a6 rp1a_5 t1 vss rppd w=1u l=23u
+xrp1b1 test1 rp1b_1 vss rppd w=1u l=23u
+xrp1b2 rp1b_1 rp1b_2 vss rppd w=1u l=23u
+xrp1b3 rp1b_2 rp1b_3 vss rppd w=1u l=23u
+xrp1b4 rp1b_3 rp1b_4 vss rppd w=1u l=23u
+xrp1b5 rp1b_4 rp1b_5 vss rppd w=1u l=23u
+xrp1b6 rp1b_5 t1 vss rppd w=1u l=23u
+xrp1c1 test1 rp1c_1 vss rppd w=1u l=23u
+xrp1c2 rp1c_1 rp1c_2 vss rppd w=1u l=23u
+xrp1c3 rp1c_2 rp1c_3 vss rppd w=1u l=23u
+xrp1c4 rp1c_3 rp1c_4 vss rppd w=1u l=23u
+xrp1c5 rp1c_4 rp1c_5 vss rppd w=1u l=23u
+xrp1c6 rp1c_5 t1 vss rppd w=1u l=23u
+xrp2a1 test2 rp2a_1 vss rppd w=1u l=23u ; 46 squares as the core's arm
+xrp2a2 rp2a_1 rp2a_2 vss rppd w=1u l=23u
+xrp2a3 rp2a_2 rp2a_3 vss rppd w=1u l=23u
+xrp2a4 rp2a_3 rp2a_4 vss rppd w=1u l=23u
+xrp2a5 rp2a_4 rp2a_5 vss rppd w=1u l=23u
+xrp2a6 rp2a_5 t2 vss rppd w=1u l=23u
+xrp2b1 test2 rp2b_1 vss rppd w=1u l=23u
+xrp2b2 rp2b_1 rp2b_2 vss rppd w=1u l=23u
+xrp2b3 rp2b_2 rp2b_3 vss rppd w=1u l=23u
+xrp2b4 rp2b_3 rp2b_4 vss rppd w=1u l=23u
+xrp2b5 rp2b_4 rp2b_5 vss rppd w=1u l=23u
+xrp2b6 rp2b_5 t2 vss rppd w=1u l=23u
+xrp2c1 test2 rp2c_1 vss rppd w=1u l=23u
+xrp2c2 rp2c_1 rp2c_2 vss rppd w=1u l=23u
+xrp2c3 rp2c_2 rp2c_3 vss rppd w=1u l=23u
+xrp2c4 rp2c_3 rp2c_4 vss rppd w=1u l=23u
+xrp2c5 rp2c_4 rp2c_5 vss rppd w=1u l=23u
+xrp2c6 rp2c_5 t2 vss rppd w=1u l=23u
 
 * R1 TRIODE PART
 * 6 strings of 3 of the core's 3/4 um units, at its W/L and 9 times its area
@@ -177,117 +171,6 @@ xm4e3 m4e_2 vg vag vss sg13_hv_nmos w=3u l=4u
 xm4f1 t2 vg m4f_1 vss sg13_hv_nmos w=3u l=4u
 xm4f2 m4f_1 vg m4f_2 vss sg13_hv_nmos w=3u l=4u
 xm4f3 m4f_2 vg vag vss sg13_hv_nmos w=3u l=4u
-
-* R1 COMMON-MODE RESISTORS
-* 3 strings of 18 of the same strips across each triode part, at the core's square count
-xrc1a1 t1 rc1a_1 vss rppd w=1u l=25u ; 150 squares as the core's R_cm
-xrc1a2 rc1a_1 rc1a_2 vss rppd w=1u l=25u
-xrc1a3 rc1a_2 rc1a_3 vss rppd w=1u l=25u
-xrc1a4 rc1a_3 rc1a_4 vss rppd w=1u l=25u
-xrc1a5 rc1a_4 rc1a_5 vss rppd w=1u l=25u
-xrc1a6 rc1a_5 rc1a_6 vss rppd w=1u l=25u
-xrc1a7 rc1a_6 rc1a_7 vss rppd w=1u l=25u
-xrc1a8 rc1a_7 rc1a_8 vss rppd w=1u l=25u
-xrc1a9 rc1a_8 rc1a_9 vss rppd w=1u l=25u
-xrc1a10 rc1a_9 rc1a_10 vss rppd w=1u l=25u
-xrc1a11 rc1a_10 rc1a_11 vss rppd w=1u l=25u
-xrc1a12 rc1a_11 rc1a_12 vss rppd w=1u l=25u
-xrc1a13 rc1a_12 rc1a_13 vss rppd w=1u l=25u
-xrc1a14 rc1a_13 rc1a_14 vss rppd w=1u l=25u
-xrc1a15 rc1a_14 rc1a_15 vss rppd w=1u l=25u
-xrc1a16 rc1a_15 rc1a_16 vss rppd w=1u l=25u
-xrc1a17 rc1a_16 rc1a_17 vss rppd w=1u l=25u
-xrc1a18 rc1a_17 vag vss rppd w=1u l=25u
-xrc1b1 t1 rc1b_1 vss rppd w=1u l=25u
-xrc1b2 rc1b_1 rc1b_2 vss rppd w=1u l=25u
-xrc1b3 rc1b_2 rc1b_3 vss rppd w=1u l=25u
-xrc1b4 rc1b_3 rc1b_4 vss rppd w=1u l=25u
-xrc1b5 rc1b_4 rc1b_5 vss rppd w=1u l=25u
-xrc1b6 rc1b_5 rc1b_6 vss rppd w=1u l=25u
-xrc1b7 rc1b_6 rc1b_7 vss rppd w=1u l=25u
-xrc1b8 rc1b_7 rc1b_8 vss rppd w=1u l=25u
-xrc1b9 rc1b_8 rc1b_9 vss rppd w=1u l=25u
-xrc1b10 rc1b_9 rc1b_10 vss rppd w=1u l=25u
-xrc1b11 rc1b_10 rc1b_11 vss rppd w=1u l=25u
-xrc1b12 rc1b_11 rc1b_12 vss rppd w=1u l=25u
-xrc1b13 rc1b_12 rc1b_13 vss rppd w=1u l=25u
-xrc1b14 rc1b_13 rc1b_14 vss rppd w=1u l=25u
-xrc1b15 rc1b_14 rc1b_15 vss rppd w=1u l=25u
-xrc1b16 rc1b_15 rc1b_16 vss rppd w=1u l=25u
-xrc1b17 rc1b_16 rc1b_17 vss rppd w=1u l=25u
-xrc1b18 rc1b_17 vag vss rppd w=1u l=25u
-xrc1c1 t1 rc1c_1 vss rppd w=1u l=25u
-xrc1c2 rc1c_1 rc1c_2 vss rppd w=1u l=25u
-xrc1c3 rc1c_2 rc1c_3 vss rppd w=1u l=25u
-xrc1c4 rc1c_3 rc1c_4 vss rppd w=1u l=25u
-xrc1c5 rc1c_4 rc1c_5 vss rppd w=1u l=25u
-xrc1c6 rc1c_5 rc1c_6 vss rppd w=1u l=25u
-xrc1c7 rc1c_6 rc1c_7 vss rppd w=1u l=25u
-xrc1c8 rc1c_7 rc1c_8 vss rppd w=1u l=25u
-xrc1c9 rc1c_8 rc1c_9 vss rppd w=1u l=25u
-xrc1c10 rc1c_9 rc1c_10 vss rppd w=1u l=25u
-xrc1c11 rc1c_10 rc1c_11 vss rppd w=1u l=25u
-xrc1c12 rc1c_11 rc1c_12 vss rppd w=1u l=25u
-xrc1c13 rc1c_12 rc1c_13 vss rppd w=1u l=25u
-xrc1c14 rc1c_13 rc1c_14 vss rppd w=1u l=25u
-xrc1c15 rc1c_14 rc1c_15 vss rppd w=1u l=25u
-xrc1c16 rc1c_15 rc1c_16 vss rppd w=1u l=25u
-xrc1c17 rc1c_16 rc1c_17 vss rppd w=1u l=25u
-xrc1c18 rc1c_17 vag vss rppd w=1u l=25u
-xrc2a1 t2 rc2a_1 vss rppd w=1u l=25u ; 150 squares as the core's R_cm
-xrc2a2 rc2a_1 rc2a_2 vss rppd w=1u l=25u
-xrc2a3 rc2a_2 rc2a_3 vss rppd w=1u l=25u
-xrc2a4 rc2a_3 rc2a_4 vss rppd w=1u l=25u
-xrc2a5 rc2a_4 rc2a_5 vss rppd w=1u l=25u
-xrc2a6 rc2a_5 rc2a_6 vss rppd w=1u l=25u
-xrc2a7 rc2a_6 rc2a_7 vss rppd w=1u l=25u
-xrc2a8 rc2a_7 rc2a_8 vss rppd w=1u l=25u
-xrc2a9 rc2a_8 rc2a_9 vss rppd w=1u l=25u
-xrc2a10 rc2a_9 rc2a_10 vss rppd w=1u l=25u
-xrc2a11 rc2a_10 rc2a_11 vss rppd w=1u l=25u
-xrc2a12 rc2a_11 rc2a_12 vss rppd w=1u l=25u
-xrc2a13 rc2a_12 rc2a_13 vss rppd w=1u l=25u
-xrc2a14 rc2a_13 rc2a_14 vss rppd w=1u l=25u
-xrc2a15 rc2a_14 rc2a_15 vss rppd w=1u l=25u
-xrc2a16 rc2a_15 rc2a_16 vss rppd w=1u l=25u
-xrc2a17 rc2a_16 rc2a_17 vss rppd w=1u l=25u
-xrc2a18 rc2a_17 vag vss rppd w=1u l=25u
-xrc2b1 t2 rc2b_1 vss rppd w=1u l=25u
-xrc2b2 rc2b_1 rc2b_2 vss rppd w=1u l=25u
-xrc2b3 rc2b_2 rc2b_3 vss rppd w=1u l=25u
-xrc2b4 rc2b_3 rc2b_4 vss rppd w=1u l=25u
-xrc2b5 rc2b_4 rc2b_5 vss rppd w=1u l=25u
-xrc2b6 rc2b_5 rc2b_6 vss rppd w=1u l=25u
-xrc2b7 rc2b_6 rc2b_7 vss rppd w=1u l=25u
-xrc2b8 rc2b_7 rc2b_8 vss rppd w=1u l=25u
-xrc2b9 rc2b_8 rc2b_9 vss rppd w=1u l=25u
-xrc2b10 rc2b_9 rc2b_10 vss rppd w=1u l=25u
-xrc2b11 rc2b_10 rc2b_11 vss rppd w=1u l=25u
-xrc2b12 rc2b_11 rc2b_12 vss rppd w=1u l=25u
-xrc2b13 rc2b_12 rc2b_13 vss rppd w=1u l=25u
-xrc2b14 rc2b_13 rc2b_14 vss rppd w=1u l=25u
-xrc2b15 rc2b_14 rc2b_15 vss rppd w=1u l=25u
-xrc2b16 rc2b_15 rc2b_16 vss rppd w=1u l=25u
-xrc2b17 rc2b_16 rc2b_17 vss rppd w=1u l=25u
-xrc2b18 rc2b_17 vag vss rppd w=1u l=25u
-xrc2c1 t2 rc2c_1 vss rppd w=1u l=25u
-xrc2c2 rc2c_1 rc2c_2 vss rppd w=1u l=25u
-xrc2c3 rc2c_2 rc2c_3 vss rppd w=1u l=25u
-xrc2c4 rc2c_3 rc2c_4 vss rppd w=1u l=25u
-xrc2c5 rc2c_4 rc2c_5 vss rppd w=1u l=25u
-xrc2c6 rc2c_5 rc2c_6 vss rppd w=1u l=25u
-xrc2c7 rc2c_6 rc2c_7 vss rppd w=1u l=25u
-xrc2c8 rc2c_7 rc2c_8 vss rppd w=1u l=25u
-xrc2c9 rc2c_8 rc2c_9 vss rppd w=1u l=25u
-xrc2c10 rc2c_9 rc2c_10 vss rppd w=1u l=25u
-xrc2c11 rc2c_10 rc2c_11 vss rppd w=1u l=25u
-xrc2c12 rc2c_11 rc2c_12 vss rppd w=1u l=25u
-xrc2c13 rc2c_12 rc2c_13 vss rppd w=1u l=25u
-xrc2c14 rc2c_13 rc2c_14 vss rppd w=1u l=25u
-xrc2c15 rc2c_14 rc2c_15 vss rppd w=1u l=25u
-xrc2c16 rc2c_15 rc2c_16 vss rppd w=1u l=25u
-xrc2c17 rc2c_16 rc2c_17 vss rppd w=1u l=25u
-xrc2c18 rc2c_17 vag vss rppd w=1u l=25u
 
 * R0 SQUARING PAIR
 * The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input

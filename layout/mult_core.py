@@ -16,8 +16,7 @@ from rules import RuleError, read_layer_map
 # schematic's strips with it.
 PAIR = dict(w=8.0, l=8.0, fingers=1, series=2, parallel=1)  # M1, M2: two 8/8 in series, 128 um2 a side for offset
 TRIODE = dict(w=6.0, l=4.0, fingers=1, units=2)  # M3, M4: 6/4, half in each row
-RP = dict(w=1.0, l=25.0, series=2)  # R_p: 50 squares, about 13 kOhm
-RCM = dict(series=6)  # R_cm across each triode device: six R_p strips, 150 squares, about 39 kOhm
+RP = dict(w=1.0, l=23.0, series=2)  # R_p: 46 squares, about 12 kOhm, 60 % of R
 
 # The conveyor's groups give the drawn unit and each device's unit count, because one group
 # holds devices of several widths.
@@ -25,7 +24,7 @@ COPY = dict(w=8.0, l=8.0, fingers=1, units=1)  # one squarer side, xkn1a over xk
 SOURCE = dict(w=10.0, l=8.0, fingers=1, units=dict(mk1=6, mk2=6, mkd=2, mkb=1))  # 60/8, 60/8, 20/8, 10/8
 CASCODE = dict(w=5.0, l=1.0, fingers=1, units=dict(cg1=4, cg2=4, cgb=2))  # 20/1, 20/1, 10/1
 ZERO = dict(w=8.0, l=8.0, fingers=1, units=dict(zd=2, z1=2, z2=2, z3=2))  # 16/8 each
-BRANCH = dict(w=5.0, l=2.5, fingers=1, units=dict(m1a=2, m1b=2, m3=2, m2=2, m2c=2))  # 10/2.5 each
+BRANCH = dict(w=6.0, l=3.0, fingers=1, units=dict(m1a=2, m1b=2, m3=2, m2=2, m2c=2))  # 12/3 each
 BRANCH_R = dict(w=2.0, l=38.5, series=dict(r1a=8, r1b=8, r3=8, r2=6, r2c=6))  # 308 um and 231 um
 ZERO_R = dict(w=1.0, l=30.75, series=dict(rzd=20, rz1=20, rz2=20, rz3=20))  # 615 um
 SOURCE_R = dict(w=2.0, l=29.5, series=dict(rk1=12, rk2=12))  # 354 um
@@ -237,21 +236,17 @@ def core(devices):
                                                  PAIR["parallel"])
     pairs = group("pairs", "nmos", devices["pair"], arrange([f"{x}{side}" for x in order for side in (1, 2)], units))
 
-    # triode devices, and R_p with each side's R_cm strips after its own
+    # triode devices and R_p
     names = [f"{x}{side}" for x in order for side in (1, 2)]
-    triode_units, rp_units, strips = {}, {}, {}
+    triode_units, rp_units = {}, {}
     for x in order:
         for side in (1, 2):
             triode_units[f"{x}{side}"] = mos_units(devices["triode"], {"d": f"x{x}.t{side}", "g": "vg", "s": "vag"},
                                                    TRIODE["units"])
             rp_units[f"{x}{side}"] = chain_units(devices["rp"], f"{x}{side}", f"x{x}.t{side}", f"x{x}.rp{side}",
                                                  RP["series"])
-            rp_units[f"{x}{side}c"] = chain_units(devices["rp"], f"x{x}.t{side}", "vag", f"x{x}.rc{side}",
-                                                  RCM["series"])
-            strips.update({f"{x}{side}": RP["series"], f"{x}{side}c": RCM["series"]})
     triodes = group("triodes", "nmos", devices["triode"], arrange(names * (TRIODE["units"] // 2), triode_units))
-    pattern = [name + end for name in names for end in ("", "c")]
-    rp = group("rp", "res", devices["rp"], arrange(interleave(pattern, strips), rp_units))
+    rp = group("rp", "res", devices["rp"], arrange(interleave(names, dict.fromkeys(names, RP["series"])), rp_units))
 
     # conveyor devices, as in cells/cci.sp
     nets = dict(

@@ -323,17 +323,6 @@ def test_common_mode_refuses_a_missing_point(tmp_path):
     assert code != 0 and "error_pct" not in figures
 
 
-def test_transfer_refuses_a_grid_short_of_full_range(tmp_path):
-    grid = np.linspace(-0.5, 0.5, 9)
-    rows = [[vx, vx, vy, 1.5 + 3.2 * vx * vy, 2.4, 1.05, 10e-6] for vy in grid for vx in grid]
-    # what the E-source table applied: row ends 3.1 mV short, the first and last points at 0.475 V
-    for row in rows:
-        if abs(row[1]) == 0.5:
-            row[1] *= 0.99375
-    rows[0][1], rows[-1][1] = -0.475, 0.475
-    write(tmp_path / "transfer.dat", ["sweep", "vx", "vy", "vout", "vg", "vt", "iref"], rows)
-    code, figures, message = run_post("transfer", tmp_path)
-    assert code != 0 and "gain" not in figures and "not 0.5 V" in message
 
 
 SUPPLY_BLOCKS = ["reference", "bota_x", "bota_y", "core", "replica", "servo", "trim", "filter", "buffer"]

@@ -11,9 +11,8 @@ OUTPUT = Path(__file__).resolve().parents[1] / "cells" / "replica.sp"
 # follow it and the script is run again (make replica).
 PAIR_UNIT = (8, 8)       # M1, M2 unit w, l in um
 PAIR_SERIES = 2          # units in series in one core side, W/L 8/16 = 0.5
-STRIP_UNIT = (1, 25)     # R_p and R_cm strip w, l in um
-STRIP_SERIES = 2         # R_p strips in series in one core arm, 50 squares
-CM_SERIES = 6            # R_cm strips in series across one core triode device, 150 squares
+STRIP_UNIT = (1, 23)     # R_p strip w, l in um
+STRIP_SERIES = 2         # strips in series in one core arm, 46 squares
 TRIODE_UNIT = (3, 4)     # M3, M4 unit w, l in um
 TRIODE_PARALLEL = 2      # units in parallel in one core device, W/L 6/4 = 1.5
 
@@ -82,7 +81,6 @@ def netlist():
     triode_wl = (f"W/L {SCALE * TRIODE_PARALLEL} x {TRIODE_UNIT[0]:g}/{SCALE * TRIODE_UNIT[1]:g}"
                  f" = {TRIODE_PARALLEL * TRIODE_UNIT[0] / TRIODE_UNIT[1]:g} as the core's device")
     strip_note = f"{STRIP_SERIES * STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's arm"
-    cm_note = f"{CM_SERIES * STRIP_UNIT[1] / STRIP_UNIT[0]:g} squares as the core's R_cm"
     area = SCALE ** 2
     out = [".subckt replica vdd vss vg vag ibias ps1 ps0", ""]
 
@@ -91,14 +89,10 @@ def netlist():
         "* Every NMOS unit is 120/10 um over 60 kOhm at 5 uA (gm/ID 15, L 10 um, gmid nmos_tt), area for",
         "* matching. The pull units work into the R1 input that falls, which sits lowest at ff and 125 C, so",
         "* 0.3 V of degeneration, 0.17 V of vdsat at 125 C (gmid nmos_ff) and 50 mV stay below 0.575 V.",
-        "* The diode and the bank copy run at 1.25 uA: three of the unit's fingers, two in series, over",
-        "* strips four times as long. A pull unit reads 0.06 % low against a unit diode at -40 to 125 C.",
-        "xnda ibias ibias ndm vss sg13_hv_nmos w=60u l=10u ng=3 ; ibias diode, 1.25 uA",
-        "xndb ndm ibias nds vss sg13_hv_nmos w=60u l=10u ng=3",
-        *segments("rnd", "nds", "vss", 2.5, 2304, 3, "240 kOhm"),
-        "xnca bank ibias ncm vss sg13_hv_nmos w=60u l=10u ng=3 ; copy of the diode into the PMOS bank",
-        "xncb ncm ibias ncs vss sg13_hv_nmos w=60u l=10u ng=3",
-        *segments("rnc", "ncs", "vss", 2.5, 2304, 3),
+        "xnd ibias ibias nds vss sg13_hv_nmos w=120u l=10u ng=6 ; ibias diode",
+        *segments("rnd", "nds", "vss", 2.5, 576, 3, "60 kOhm, area for matching"),
+        "xnc bank ibias ncs vss sg13_hv_nmos w=120u l=10u ng=6 ; copy into the PMOS bank",
+        *segments("rnc", "ncs", "vss", 2.5, 576, 3),
         "",
         "* TEST CURRENT SINK",
         "* two units, I_T = 10 uA out of the R1 input that falls",
@@ -109,10 +103,9 @@ def netlist():
         "",
         "* PMOS BANK",
         "* Every PMOS unit is 32/4 um over 160 kOhm at 5 uA (gm/ID 8.5, L 4 um, gmid pmos_tt). The 0.8 V of",
-        "* degeneration carries the matching, so the rppd strips hold the area. The diode runs at",
-        "* 1.25 uA, a quarter of the width over strips four times as long.",
-        "xpd bank bank pds vdd sg13_hv_pmos w=8u l=4u ; bank diode, quarter unit",
-        *segments("rpd", "vdd", "pds", 1.5, 3690, 3, "640 kOhm"),
+        "* degeneration carries the matching, so the rppd strips hold the area.",
+        "xpd bank bank pds vdd sg13_hv_pmos w=32u l=4u ; bank diode",
+        *segments("rpd", "vdd", "pds", 1.5, 922.5, 3, "160 kOhm"),
         "",
         "* TEST CURRENT SOURCE",
         "* two units push I_T = 10 uA into the R1 input that rises",
@@ -122,11 +115,10 @@ def netlist():
         *segments("rpt2", "vdd", "pts2", 1.5, 922.5, 3),
         "",
         "* TARGET CURRENT",
-        "* I_S into the error node, a bank unit scaled by 0.592 in width and by 1/0.592 in resistance,",
-        "* centred on the fitted gain at tt with the replica line an exact quarter of a reference diode",
-        "* unit; the earlier 0.6 was centred on an output unit that gave 1.5 % more",
-        "xps ps1 bank pss vdd sg13_hv_pmos w=18.95u l=4u ; 2.96 uA at the unit's current density",
-        *segments("rps", "vdd", "pss", 1.15, 1198.4, 4, "271 kOhm, area for matching"),
+        "* I_S into the error node, a bank unit scaled by 0.6 in width and by 1/0.6 in resistance,",
+        "* centred on the fitted gain at tt",
+        "xps ps1 bank pss vdd sg13_hv_pmos w=19.2u l=4u ; 3 uA at the unit's current density",
+        *segments("rps", "vdd", "pss", 1.15, 1183, 4, "268 kOhm, area for matching"),
         "",
     ]
 
@@ -147,11 +139,6 @@ def netlist():
         f"* {SCALE * TRIODE_PARALLEL} strings of {SCALE} of the core's {TRIODE_UNIT[0]:g}/{TRIODE_UNIT[1]:g} um units, at its W/L and {area} times its area",
         *array("m3", "t1", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
         *array("m4", "t2", "vg", "vag", TRIODE_UNIT, 1, triode_wl, TRIODE_PARALLEL),
-        "",
-        "* R1 COMMON-MODE RESISTORS",
-        f"* {SCALE} strings of {SCALE * CM_SERIES} of the same strips across each triode part, at the core's square count",
-        *resistor_array("rc1", "t1", "vag", STRIP_UNIT, cm_note, CM_SERIES),
-        *resistor_array("rc2", "t2", "vag", STRIP_UNIT, cm_note, CM_SERIES),
         "",
         "* R0 SQUARING PAIR",
         "* The same devices as R1. R0's inputs carry no current, so a core squarer's nodes at zero input",

@@ -133,7 +133,8 @@ Records made outside CI (extracted core, or the model where named):
 - doc/model_spectrum.md (`make model-spectrum`, commit ef50450, model): 10 ms of the power case,
   a 1 MHz line of 25 to 44 uV at the output.
 - doc/linearity_fine.md (`make linearity-fine`, commit f2882b9, extracted core): the transfer on
-  an exact 41 by 41 grid at fast, 1.481 % FS and 3.205 1/V.
+  an exact 41 by 41 grid at fast, 1.481 % FS and 3.205 1/V, with the squarer of attempt 8 of note
+  linearity-stretch, which is not in the cells here.
 
 The datasheet, doc/datasheet.md, gathers these figures with the pin table, the trim procedure
 and the plots in doc/plots.
@@ -143,25 +144,39 @@ and the plots in doc/plots.
 The supply_blocks bench gives every block's current from a settled power-up transient, with the
 inputs at zero and then at full scale, through a bench copy of the top level with one supply pin
 per block (benches/pilwatt_supplies.sp, typed out by tools/supply_split.py). Zero input, 3.3 V and
-27 C, uA, schematic with the extracted core, `signoff sim signoff/pilwatt.toml supply_blocks
---corner C --samples 0 --at vdd=3.3 --at temp=27` at commit e6cd56c:
+27 C, uA, schematic with the extracted core, the cells as they are here, `signoff sim
+signoff/pilwatt.toml supply_blocks --corner C --samples 0 --at vdd=3.3 --at temp=27` at commit
+0c77f77:
 
 | block | tt | fast |
 |---|---|---|
-| reference, with the bias lines it sources | 38.9 | 43.2 |
-| BOTA X | 67.6 | 75.1 |
-| BOTA Y | 67.6 | 75.1 |
-| multiplier core | 63.7 | 71.0 |
-| replica | 38.3 | 42.7 |
+| reference, with the bias lines it sources | 51.5 | 57.3 |
+| BOTA X | 71.6 | 79.6 |
+| BOTA Y | 71.6 | 79.6 |
+| multiplier core | 63.6 | 70.9 |
+| replica | 42.3 | 47.1 |
 | buffer | 20.5 | 22.8 |
 | servo | 15.6 | 17.4 |
 | filter | 3.6 | 4.0 |
 | trim DAC | 0.2 | 0.2 |
-| total, zero input | 315.9 | 351.4 |
-| total, full-scale input | 324.5 | 361.0 |
+| total, zero input | 340.5 | 378.9 |
+| total, full-scale input | 349.2 | 388.5 |
 
-These figures follow the bias cut of doc/notes/supply-current-cut.md and are newer than the CI
-run above, which drew 340.5 and 378.9 uA at zero input.
+A bias cut of the reference, BOTA and replica lines (doc/notes/supply-current-cut.md) brought
+the fast corner to 361.0 uA at full-scale input, but it is not in the cells: with it, and with
+the other margins changes, the channel's operating points were not robust (signoff/pending).
+
+## Operating points
+
+Every channel bench prints op_method, the last resort that any operating point of its run
+needed: 0 plain Newton, 1 gmin stepping, 2 source stepping, 3 the pseudo-transient. The decks
+take gmin stepping from zero, then source stepping, then a 3 ms pseudo-transient with the
+sources on from its start, and the post scripts refuse a reference or servo outside its
+operating window. A hand nodeset of the loop nodes was tried and withdrawn (note
+operating-points), and no row holds op_method yet. The common_mode bench walks the inputs to
+opposite ends of their common-mode range (X at 1.4 V and Y at 1.0 V, Vx = +0.5 V and Vy = -0.5 V
+among its points) and the psrr bench puts 100 mV peak to peak on vdd at 20 kHz and 1 MHz; both
+print their figures for the record, with no row yet.
 
 ## Drawn core
 
@@ -173,8 +188,7 @@ and the arrays follow from it. Each array has two rows, the second the mirror of
 
 - The squarer pairs form one array, A C B D over D B C A, with the series halves of M1 and M2
   split over the rows and the two sides of each squarer next to each other.
-- The triode devices follow the same order in a second array. Beside them, each side's R_p strip is
-  followed by the strips of its R_cm, the linear resistor across its triode device.
+- The triode devices and the R_p strips follow the same order in a second array.
 - The conveyor's standing-current sources alternate xmk1 and xmk2 in 10/8 um units, with xmkd and
   xmkb between them. The copy of one squarer side (xkn1a over xkn1b) sits beside them.
 - The A and B and the C and D branches share one array, xm2 xm1a xm3 xm1b xm2c, so xm3 lies between
