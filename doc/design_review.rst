@@ -403,8 +403,9 @@ that covers it.
    * - The E-source tables of the transfer and model_dc walks round off their break points, so
        the grid corners where both inputs share a sign were applied at 0.475 V.
      - major
-     - B-source pwl walks; the transfer post refuses a grid short of 0.5 V by more than 1 mV.
-     - tests/test_post.py; rows gain, linearity and model_agreement
+     - Open: B-source pwl walks reach the grid (benches/transfer_fine.sp); moving the locked
+       rows' bench to them waits for robust operating points.
+     - signoff/pending item transfer_grid; doc/linearity_fine.md
 
 Review of the margins changes
 -----------------------------
@@ -442,8 +443,9 @@ cases by hand and with single-device and replica-pair runs on the kit. It found 
    * - The plan's linearity and bandwidth figures predate the bias cut and do not say that they
        are extracted; halving the BOTA tails moves the BOTA loop poles.
      - minor
-     - The core was redrawn, passes DRC and LVS and is re-extracted in every run; every channel
-       figure of the README comes from the sign-off run with all changes in place.
+     - The changes were taken out of the cells for the operating points, so the released figures
+       stand; when they return, the core is redrawn and every figure is taken on the extraction
+       with all of them in place.
      - signoff/mult_core.toml; rows bandwidth, linearity, bota_pm at every corner
 
 Checked and found to close: vg at most 2.61 V (ss, -40 C) in a replica-pair run, at or below the

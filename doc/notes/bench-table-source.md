@@ -29,6 +29,7 @@ and every one of its 1681 points now lies on the grid to 1e-13 V. At fast on the
 The finer grid reads higher because the least-squares gain then rests on more inner points and
 leaves more of the quartic at the corners.
 
-benches/transfer.sp, which the locked rows read, now walks its grid with the same B-source pwl
-functions, and its post script refuses a record whose grid does not reach 0.5 V within 1 mV on
-both inputs. The model_dc walk (benches/model_bench.py) uses B-source pwl functions as well.
+benches/transfer.sp and the model_dc walk were moved to the same B-source pwl functions, with a
+post-script check that refuses a grid short of 0.5 V by more than 1 mV, and moved back: the change
+moves which runs converge (note operating-points), so it waits for robust operating points and
+stays in signoff/pending as transfer_grid.

@@ -62,3 +62,7 @@ gave 1.05 and 0.18 % FS at tt. The new devices change every sample's draws, and 
 offset at tt moved only from 0.237 to 0.260 % FS with the change (`--samples 0`). A contributor
 run (`python3 tools/contributors.py offset -j 2`) stopped on its one-hour time-out on this
 machine and gave no table. Slow and fast were not sampled.
+
+## Status
+The 10/2.5 um branch devices are not in the cells: they were taken out with the other margins changes,
+for the operating points (note operating-points).

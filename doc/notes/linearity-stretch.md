@@ -151,3 +151,8 @@ BOTA gate lines, ps1, ps0, the servo's n1 and level, vt and vf found its point b
 Its values were read from that run, so it only shows that a start near the working state
 converges. The hand-written nodeset of the channel benches must carry this design's vg (2.38 V at
 tt, 2.61 V at slow, 2.13 V at fast). That nodeset was later withdrawn (note operating-points).
+
+## Status
+Attempt 8 was merged and then taken out of the cells again: with it and the other margins changes in,
+the channel's operating points were not robust (note operating-points). The cells keep the 1/23 um
+strips, and the sizes of attempt 8 are given above so that it can be applied again.

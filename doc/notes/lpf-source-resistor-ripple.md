@@ -38,3 +38,6 @@ buffer's fix as well 0.56 and 3.8 mV/V. In the whole channel the filter's pin no
 at 20 kHz and 0.82 mV/V at 1 MHz at vout. The filter corner is unchanged: 9.75, 8.28 and
 11.54 kHz at tt, slow and fast (`signoff sim signoff/pilwatt.toml lpf_ac --corner tt,slow,fast`,
 extracted core, other blocks on the schematic).
+
+## Status
+The filter change of this note is not in the cells (note operating-points).

@@ -48,3 +48,6 @@ that loop which Newton reaches from the nodeset.
   be applied again as written above once the operating points no longer depend on such details.
 - The three runs of the committed version stay open. The operating-point method, not the
   circuit, needs the change: each run must start from the same state whatever ran before it.
+
+## Status
+None of the buffer changes of this note are in the cells (note operating-points).

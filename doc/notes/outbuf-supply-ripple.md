@@ -33,3 +33,6 @@ the reference's pin 0.66 mV/V at 1 MHz (note supply-rejection). The buffer's pha
 --corner tt,slow,fast`, extracted core, other blocks on the schematic). The figures above come from scratch AC decks that were not committed, the
 buffer alone on the schematic and the whole channel on the extracted core with the other blocks
 on the schematic, at tt.
+
+## Status
+The buffer change of this note is not in the cells (note operating-points).

@@ -160,3 +160,7 @@ stepping from the nodeset does not yet hold for a changed design, and the cut ca
 it does. One run at tt, 125 C, 3.0 V settled in a wrong state by the pseudo-transient that still
 passed the I_ref and vg windows (gain 2.489 1/V, linearity 165 % FS); the row op_transfer_points
 refuses it.
+
+## Status
+The cut is not in the cells: it was taken out with the other margins changes, for the operating
+points (note operating-points). The tables above give its sizes and figures.

@@ -73,3 +73,8 @@ other blocks on the schematic, ripple peak to peak in % FS:
 The 20 kHz part rose by 13 to 20 %, since the filter's old share partly cancelled the servo's.
 At tt the mean output under ripple (vout_20k_v 2.31165 V, vout_1m_v 2.31157 V) lies within
 0.1 mV of the quiet channel's operating point (2.31159 V in the scratch AC deck).
+
+## Status
+The filter and buffer changes are not in the cells: they were taken out with the other margins
+changes, for the operating points (note operating-points). The psrr bench stays, with no row; on the
+released cells it reads the figures of the first column above.
