@@ -436,10 +436,10 @@ cases by hand and with single-device and replica-pair runs on the kit. It found 
        and it does not show that a BOTA branch carrying the R_D signal keeps its standing
        current above full scale at bcs, -40 C.
      - minor
-     - The supply_blocks bench prints the current of every block pin from a settled transient at
-       each corner; the rows gain and linearity hold the full-scale grid at every corner, and the
-       crossings include bcs at -40 C.
-     - supply_blocks at every corner; rows gain, linearity; ``make crossings``
+     - The supply_blocks bench gives the current of every block pin from a settled transient
+       (note supply-current-cut has the table before and after); the rows gain and linearity hold
+       the full-scale grid at every corner, and the crossings include bcs at -40 C.
+     - supply_blocks by ``signoff sim`` at each corner; rows gain, linearity; ``make crossings``
    * - The plan's linearity and bandwidth figures predate the bias cut and do not say that they
        are extracted; halving the BOTA tails moves the BOTA loop poles.
      - minor
