@@ -59,8 +59,12 @@ pins tied to vss is untrimmed. Every channel bench ties them to vss.
 
 ## Results
 
-Figures of the last `bash .ci/run` on a clean clone with an empty HOME, at commit 3aa2935, 1476 s
-on 8 cores. Its verdicts were SIGNOFF PASS for mult_core and SIGNOFF PASS for pilwatt. Every
+Figures of the `bash .ci/run` on a clean clone with an empty HOME, at commit 3aa2935, 1476 s
+on 8 cores. Its verdicts were SIGNOFF PASS for mult_core and SIGNOFF PASS for pilwatt. The cells
+and the benches that the rows read are the same at commit c1fdfe2, whose clean-clone run (HOME
+unset) took 1020 s on 8 cores and 125 CPU-minutes, with the verdicts SIGNOFF PASS mult_core and
+SIGNOFF PASS pilwatt (25 of 25 rows, 2 of 2 planted faults); its sign-off noted that outbuf_loop
+and supply found an operating point only through the transient fallback. Every
 channel bench simulated the extracted multiplier core with the other blocks on the schematic; the
 model rows come from the Verilog-A model, whose parameters come from block simulations on the
 schematic at the same corner. The sign-off's own tables label every row "on the schematic" (see
