@@ -56,6 +56,6 @@ def test_extra_argument_is_refused(capsys):
 
 def test_an_include_in_the_top_level_follows_the_copy():
     # an include is read relative to the file that holds it, so the copy in benches/ must reach cells/
-    text = TOP.replace("* WIRE LOADS", ".include pilwatt_nodeset.sp\n* WIRE LOADS", 1)
+    text = TOP.replace("* WIRE LOADS", ".include extra_loads.sp\n* WIRE LOADS", 1)
     body = supply_split.subcircuits(supply_split.netlist(text))["pilwatt_open_supplies"]
-    assert ".include ../cells/pilwatt_nodeset.sp" in body
+    assert ".include ../cells/extra_loads.sp" in body

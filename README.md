@@ -179,8 +179,8 @@ sources on from its start, and the post scripts refuse a reference or servo outs
 operating window. A hand nodeset of the loop nodes was tried and withdrawn (note
 operating-points), and no row holds op_method yet. The common_mode bench walks the inputs to
 opposite ends of their common-mode range (X at 1.4 V and Y at 1.0 V, Vx = +0.5 V and Vy = -0.5 V
-among its points) and the psrr bench puts 100 mV peak to peak on vdd at 20 kHz and 1 MHz; both
-print their figures for the record, with no row yet.
+among its points) and the psrr bench puts 100 mV peak to peak on vdd at 20 kHz and 1 MHz. They,
+and supply_blocks, run by `signoff sim`; `signoff run` leaves them out, since no row uses them yet.
 
 ## Drawn core
 
